@@ -1,0 +1,99 @@
+fukuro-rx decode of a 1011 OOK burst
+
+.include ../circuit/fukuro_rx.sp
+
+.param f_lo=2.438e9 f_rf=2.440e9 t_edge=20p t_lo={1/f_lo}
+* -70 dBm available: 200 uV EMF behind 50 ohm
+.param vs_peak=200u
+.param bit=1u t_first=0.3u t_ramp=20n
+* switches between the three runs
+.param lo_on=1 rf_on=1 steady=0 aux_peak=0 thr_start=0.5
+.csparam bit={bit}
+.csparam t_first={t_first}
+.csparam supply={vdd}
+
+vdd vdd 0 {vdd}
+xrx rf_in lo_p lo_n gain1 gain0 data vdd 0 fukuro_rx
+
+* antenna, 1011 with 20 ns edges
+vbits bits 0 pwl(0 0 {t_first} 0 {t_first+t_ramp} 1
++ {t_first+bit} 1 {t_first+bit+t_ramp} 0
++ {t_first+2*bit} 0 {t_first+2*bit+t_ramp} 1
++ {t_first+4*bit} 1 {t_first+4*bit+t_ramp} 0)
+brf src 0 v = {rf_on*vs_peak} * sin(6.283185307*{f_rf}*time) * ({steady} + {1-steady}*v(bits))
+rsrc src rf_in 50
+
+* LO through 50 ohm
+vlop lo_p_src 0 pulse(0 {lo_on*vdd} 0 {t_edge} {t_edge} {0.5*t_lo-t_edge} {t_lo})
+vlon lo_n_src 0 pulse({lo_on*vdd} 0 0 {t_edge} {t_edge} {0.5*t_lo-t_edge} {t_lo})
+rlop lo_p_src lo_p 50
+rlon lo_n_src lo_n 50
+
+vg1 gain1 0 {vdd}
+vg0 gain0 0 {vdd}
+
+* Replica demodulator for the threshold's settling run: repeated 1011 at IF, at the VGA
+* output amplitude that this corner's chain reaches, through the VGA's output impedance.
+vpat pat 0 pulse(0 1 0 {t_ramp} {t_ramp} {bit-t_ramp} {4*bit})
+vpat2 pat2 0 pulse(0 1 {2*bit} {t_ramp} {t_ramp} {2*bit-t_ramp} {4*bit})
+bauxp auxp_src 0 v = 0.37*{vdd} + {aux_peak/2} * sin(6.283185307*2e6*time) * max(v(pat), v(pat2))
+bauxn auxn_src 0 v = 0.37*{vdd} - {aux_peak/2} * sin(6.283185307*2e6*time) * max(v(pat), v(pat2))
+rauxp auxp_src auxp 200
+rauxn auxn_src auxn 200
+xenv_aux auxp auxn env_aux thr_aux ib_env_aux vdd 0 envelope
+xcmp_aux env_aux thr_aux data_aux ib_cmp_aux vdd 0 comparator
+xbias_aux vdd vdd vdd ib_env_aux ib_cmp_aux vcm_aux vdd 0 bias
+
+.ic v(xrx.thr)={thr_start}
+
+.control
+save v(xrx.vga_p) v(xrx.vga_n)
+
+* 1: the VGA output amplitude of this corner, over one IF period of a steady one
+alterparam steady=1
+reset
+tran 10p 0.85u 0.35u 10p
+let vout = v(xrx.vga_p) - v(xrx.vga_n)
+meas tran vout_max max vout from=0.35u to=0.85u
+meas tran vout_min min vout from=0.35u to=0.85u
+let aux = (vout_max - vout_min) / 2
+echo "VGA output $&aux V peak differential"
+
+* 2: the threshold reached by the replica demodulator after 50 us of 1011
+alterparam steady=0
+* A stopped LO still sets a breakpoint at every edge, so its period is stretched too.
+alterparam lo_on=0
+alterparam t_lo=1
+alterparam rf_on=0
+alterparam aux_peak=$&aux
+reset
+save v(thr_aux)
+tran 10n 50u 0 10n
+let thr_level = v(thr_aux)[length(v(thr_aux))-1]
+echo "settled threshold $&thr_level V"
+
+* 3: the burst, threshold started at that level
+alterparam lo_on=1
+alterparam t_lo=4.101722724e-10
+alterparam rf_on=1
+alterparam aux_peak=0
+alterparam thr_start=$&thr_level
+reset
+save v(data)
+tran 10p 5u 0 10p
+rusage totaltime
+set wr_singlescale
+set wr_vecnames
+let data = v(data)
+wrdata decode.dat data
+echo "vdd $&supply" > params.txt
+echo "bit_period $&bit" >> params.txt
+echo "t_first $&t_first" >> params.txt
+echo "delay 0.3e-6" >> params.txt
+echo "n_bits 4" >> params.txt
+echo "bit_1 1" >> params.txt
+echo "bit_2 0" >> params.txt
+echo "bit_3 1" >> params.txt
+echo "bit_4 1" >> params.txt
+.endc
+.end

@@ -1,0 +1,28 @@
+fukuro-rx supply current with the LO running
+
+.include ../circuit/fukuro_rx.sp
+
+.param f_lo=2.438e9 t_edge=20p
+
+vdd vdd 0 {vdd}
+xrx rf_in lo_p lo_n gain1 gain0 data vdd 0 fukuro_rx
+
+rsrc rf_in 0 50
+
+vlop lo_p_src 0 pulse(0 {vdd} 0 {t_edge} {t_edge} {0.5/f_lo-t_edge} {1/f_lo})
+vlon lo_n_src 0 pulse({vdd} 0 0 {t_edge} {t_edge} {0.5/f_lo-t_edge} {1/f_lo})
+rlop lo_p_src lo_p 50
+rlon lo_n_src lo_n 50
+
+vg1 gain1 0 {vdd}
+vg0 gain0 0 {vdd}
+
+* The LO drivers are the bench's, so only vdd is counted.
+.control
+save i(vdd)
+tran 10p 200n 0 10p
+meas tran idd_avg avg i(vdd) from=100n to=200n
+let idd_ma = -idd_avg * 1e3
+print idd_ma
+.endc
+.end

@@ -1,0 +1,17 @@
+* Transimpedance amplifier
+
+.subckt tia_feedback inp inn outp outn vss
+* 10 kohm transimpedance a side
+xfeedbackp outp inn vss sky130_fd_pr__res_high_po w=1 l=29.6
+xfeedbackn outn inp vss sky130_fd_pr__res_high_po w=1 l=29.6
+* 2.6 pF: pole 6 MHz, so the pole loss at 2 MHz stays near 0.7 dB when res and cap are high and hot
+xfilterp outp inn sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+xfiltern outn inp sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+* RF shunt across the inputs, 10 pF
+xshunt inp inn sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+.ends tia_feedback
+
+.subckt tia inp inn outp outn vcm ib vdd vss
+xamplifier inp inn outp outn vcm ib vdd vss opamp
+xfeedback inp inn outp outn vss tia_feedback
+.ends tia

@@ -1,0 +1,1 @@
+"""fukuro-rx measurement code."""

@@ -1,0 +1,86 @@
+"""Tone amplitude by DFT."""
+
+import math
+
+import numpy as np
+
+from fukuro.records import MeasurementError
+
+# Whole-cycle tolerance, relative to the cycles in one window period
+CYCLE_TOLERANCE = 1e-4
+
+
+def _check_record(time, values):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape:
+        raise MeasurementError("time and signal differ in length")
+    if time.size < 2:
+        raise MeasurementError("record has fewer than two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasurementError("record holds NaN or infinity")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time runs backwards in the record")
+    return time, values
+
+
+def window_bounds(time, start, window_period):
+    """Return the start and stop of the largest whole number of window periods."""
+    if not window_period > 0:
+        raise MeasurementError(f"window period {window_period} s is not positive")
+    if start < time[0]:
+        raise MeasurementError(f"window start {start:.6g} s is before the record starts at {time[0]:.6g} s")
+
+    # Allow for the last time point being rounded on output
+    count = math.floor((time[-1] - start) / window_period + 1e-6)
+    if count < 1:
+        raise MeasurementError(
+            f"record from {start:.6g} s to {time[-1]:.6g} s is shorter than one window period of {window_period:.6g} s"
+        )
+    return start, start + count * window_period
+
+
+def _linear_fourier(time, values, omega):
+    """Integrate a piecewise-linear record times exp(-j omega t) exactly."""
+    step = np.diff(time)
+    middle = 0.5 * (time[1:] + time[:-1])
+    mean = 0.5 * (values[1:] + values[:-1])
+    rise = np.diff(values)
+    half = 0.5 * omega * step
+
+    # Use series where sin(u) - u cos(u) cancels
+    sinc = np.sinc(half / np.pi)
+    small = np.abs(half) < 1e-3
+    safe = np.where(small, 1.0, half)
+    slope_term = np.where(small, half / 3 - half**3 / 30, (np.sin(safe) - safe * np.cos(safe)) / safe**2)
+
+    segments = np.exp(-1j * omega * middle) * step * (mean * sinc - 0.5j * rise * slope_term)
+    return segments.sum()
+
+
+def tone_amplitude(time, values, frequency, start, window_period):
+    """Return the complex peak amplitude A at frequency, so that v(t) holds Re(A exp(j 2 pi f t)).
+
+    The record is taken as piecewise linear between its points, and the window
+    is the largest whole number of window periods from start that fits.
+    """
+    time, values = _check_record(time, values)
+    if not frequency > 0:
+        raise MeasurementError(f"tone frequency {frequency} Hz is not positive")
+
+    # Check whole cycles of the tone
+    cycles = frequency * window_period
+    if round(cycles) < 1 or abs(cycles - round(cycles)) > CYCLE_TOLERANCE * cycles:
+        raise MeasurementError(
+            f"window period {window_period:.6g} s holds {cycles:.6g} periods of {frequency:.6g} Hz, not a whole number"
+        )
+
+    # Clip the record to the window
+    begin, end = window_bounds(time, start, window_period)
+    inside = (time > begin) & (time < end)
+    edges = np.interp([begin, end], time, values)
+    window_time = np.concatenate(([begin], time[inside], [end]))
+    window_values = np.concatenate(([edges[0]], values[inside], [edges[1]]))
+
+    omega = 2 * np.pi * frequency
+    return 2 * _linear_fourier(window_time, window_values, omega) / (end - begin)

@@ -1,0 +1,86 @@
+"""Tone amplitude tests."""
+
+import numpy as np
+import pytest
+
+from fukuro.records import MeasurementError
+from fukuro.spectrum import tone_amplitude
+
+
+def uneven_time(stop, shortest, longest, seed=7):
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(shortest, longest, int(2 * stop / shortest) + 10)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[time <= stop]
+
+
+TONES = [
+    (2.44e9, 0.3, 0.4),
+    (2.438e9, 1.1, -1.0),
+    (2e6, 0.05, 1.2),
+]
+
+
+def test_tone_sum_amplitudes_and_phases_within_half_percent():
+    time = uneven_time(520e-9, 1e-12, 10e-12)
+    signal = 0.7 + sum(size * np.cos(2 * np.pi * frequency * time + phase) for frequency, size, phase in TONES)
+    for frequency, size, phase in TONES:
+        measured = tone_amplitude(time, signal, frequency, 10e-9, 500e-9)
+        expected = size * np.exp(1j * phase)
+        assert abs(measured - expected) < 0.005 * size, (frequency, measured, expected)
+
+
+def test_sine_has_phase_minus_ninety_degrees():
+    time = uneven_time(1.1e-6, 0.5e-9, 3e-9)
+    measured = tone_amplitude(time, 0.2 * np.sin(2 * np.pi * 2e6 * time), 2e6, 0.0, 500e-9)
+    assert measured == pytest.approx(-0.2j, abs=1e-4)
+
+
+def test_window_drops_the_tail_past_whole_periods():
+    time = uneven_time(1.4e-6, 0.5e-9, 3e-9)
+    signal = 0.3 * np.cos(2 * np.pi * 2e6 * time) + 0.1 * np.cos(2 * np.pi * 4e6 * time)
+    signal[time > 1.05e-6] = 5.0
+    measured = tone_amplitude(time, signal, 2e6, 0.0, 500e-9)
+    assert measured == pytest.approx(0.3, abs=1e-4)
+
+
+def test_window_shorter_than_one_period_fails():
+    time = uneven_time(400e-9, 2e-9, 9e-9)
+    signal = np.cos(2 * np.pi * 2e6 * time)
+    with pytest.raises(MeasurementError, match="shorter than one window period"):
+        tone_amplitude(time, signal, 2e6, 0.0, 500e-9)
+
+
+def test_window_starting_late_leaves_too_little_record():
+    time = uneven_time(900e-9, 2e-9, 9e-9)
+    signal = np.cos(2 * np.pi * 2e6 * time)
+    assert abs(tone_amplitude(time, signal, 2e6, 300e-9, 500e-9)) == pytest.approx(1, abs=1e-3)
+    with pytest.raises(MeasurementError, match="shorter"):
+        tone_amplitude(time, signal, 2e6, 450e-9, 500e-9)
+
+
+def test_window_start_before_record_fails():
+    time = uneven_time(1.2e-6, 2e-9, 9e-9) + 100e-9
+    with pytest.raises(MeasurementError, match="before the record"):
+        tone_amplitude(time, np.cos(2 * np.pi * 2e6 * time), 2e6, 0.0, 500e-9)
+
+
+def test_window_without_whole_tone_periods_fails():
+    time = uneven_time(1.2e-6, 2e-9, 9e-9)
+    with pytest.raises(MeasurementError, match="not a whole number"):
+        tone_amplitude(time, np.cos(2 * np.pi * 3e6 * time), 3e6, 0.0, 500e-9)
+
+
+def test_time_running_backwards_fails():
+    time = uneven_time(1.2e-6, 2e-9, 9e-9)
+    time[50], time[51] = time[51], time[50]
+    with pytest.raises(MeasurementError, match="backwards"):
+        tone_amplitude(time, np.cos(2 * np.pi * 2e6 * time), 2e6, 0.0, 500e-9)
+
+
+def test_nan_in_record_fails():
+    time = uneven_time(1.2e-6, 2e-9, 9e-9)
+    signal = np.cos(2 * np.pi * 2e6 * time)
+    signal[20] = np.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        tone_amplitude(time, signal, 2e6, 0.0, 500e-9)

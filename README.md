@@ -1,0 +1,66 @@
+# fukuro-rx
+
+fukuro-rx is a 2.44 GHz low-IF OOK wake-up receiver IP for the always-on path of a sensor-node radio on SKY130 (sky130A). It is designed at transistor level in ngspice. The antenna pin drives a series L-C match into a current-reuse resistive-feedback LNTA, whose output current a single-balanced passive mixer commutates into a fully differential TIA. An AC-coupled VGA with static gain pins follows, and a full-wave envelope detector and comparator, whose threshold is a low-pass copy of the envelope, turn the 1 Mb/s OOK burst into bits.
+
+```
+ rf_in --L1(Q=12)--C1--+--[LNTA nfet/pfet, R_F]--Cc--[switch pair]==[TIA]==Cin--[VGA]==[envelope]--[comparator]-- data
+                       |                               lo_p lo_n            gain1 gain0    |   thr (low-pass copy)
+                  pfet gate bias (replica servo)                                          
+ bias: constant-gm reference with start-up, V_CM = 0.37 vdd     core (drawn later): LNTA, switch pair, their bias
+```
+
+RF is 2.440 GHz, the LO 2.438 GHz (low side, from the chip or the bench), IF 2 MHz. Supply is 1.62 to 1.98 V, temperature -40 to 85 C.
+
+## Results
+
+Every figure below is from the schematic with estimated wire loads (no layout is drawn yet). The model rows wait for the Python model. RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Level | Description |
+|---|---|---|---|
+| rf_in | input | 50 ohm | antenna pin, matched through the 7.6 nH coil and the series capacitor |
+| lo_p, lo_n | input | 0 to vdd, 50 % duty | differential LO at 2.438 GHz, AC-coupled onto the switch gates |
+| gain1, gain0 | input | CMOS, static | VGA step, 11 is maximum gain (about 20, 14, 8 and 2 dB) |
+| data | output | CMOS | demodulated bits, unclocked |
+| vdd | supply | 1.62 to 1.98 V | |
+| vss | ground | 0 V | substrate and ground |
+
+## Set-up and use
+
+You need ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 and `signoff`, the sign-off command installed on this machine. `signoff run` judges every row of the specification at every corner; only a last line of SIGNOFF PASS is signed off. Rows that are not met yet are listed, with their figures and reasons, in `signoff/pending`, which CI prints.
+
+On a fresh machine, these two commands do all the set-up. The first runs the whole receiver at the typical corner and prints the bits sent and received, the second runs the tests of the measurement code:
+
+```
+python3 -m pip install -r requirements.txt && make typical
+python3 -m pip install -r requirements.txt && make test
+```
+
+| Target | What it does |
+|---|---|
+| `make typical` | decode of a -70 dBm 1011 burst at tt through `signoff sim` |
+| `make corners` | the same decode at tt, ss_cold, ss_hot and ff_hot, recorded in `runs/corners.txt`, failures too |
+| `make mc VDD=1.62 SEED=7` | the same decode over fixed-seed mismatch samples, recorded in `runs/mc.txt` |
+| `make decode8` | 10110100 with the threshold starting from rest, recorded in `runs/decode8.txt` |
+| `make detector` | detector output against amplitude at ss_cold |
+| `make signoff` | `signoff run signoff/rx.toml`, every row at every corner |
+| `make test` | pytest on the measurement code in `fukuro/` |
+
+A whole-chain decode takes about a quarter of an hour of CPU at one corner, so `make corners` is best left running.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `circuit/` | one hand-written SPICE subcircuit a block, and the top cell `fukuro_rx` with the coil and the wire load estimates |
+| `bench/` | plain ngspice testbenches, one for each row |
+| `fukuro/` | measurement code: tone amplitude by DFT over whole periods, S11 and mu through scikit-rf, the noise figure's Friis combination, bit comparison |
+| `tests/` | pytest tests of the measurement code |
+| `signoff/` | the sign-off configuration, the copy of the locked limits, and the pending list |
+| `doc/` | the design review table and notes on design failures met on the way |
+| `runs/` | recorded results of the long make targets |
+
+## Measurement conventions
+
+Conversion gain is the VGA's differential output at the IF over the voltage at a matched 50 ohm antenna pin (half the source EMF), from a -80 dBm transient. S11 comes from nine tones with the LO running, taken as incident and reflected waves by DFT. The noise figure is an estimate, because ngspice has no periodic noise analysis: the LNTA's noise from `.noise` at RF with one switch held, doubled for the image band, plus the IF chain's input-referred noise from `.noise` at 2 MHz, combined through the mixer's 2/pi conversion. Supply current is a transient average with the LO running.

@@ -1,0 +1,3 @@
+# Envelope follower output polarity
+
+Two pfet source followers on a common source node select the lower of their two gates, so the common source falls as the IF amplitude grows. Read there, env would fall on a one and the comparator (out is 1 when env is above thr) would invert the data. The follower tail is now a res_high_po resistor to vdd, so the pair current rises as the source falls, and env is taken at the joined drains across a resistor to vss, where it rises with the signal.
