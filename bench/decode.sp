@@ -5,7 +5,7 @@ fukuro-rx decode of a 1011 OOK burst
 .param f_lo=2.438e9 f_rf=2.440e9 t_edge=20p t_lo={1/f_lo}
 * -70 dBm available: 200 uV EMF behind 50 ohm
 .param vs_peak=200u
-.param bit=1u t_first=0.3u t_ramp=20n
+.param bit=1u t_first=1.5u t_ramp=20n
 * switches between the three runs
 .param lo_on=1 rf_on=1 steady=0 aux_peak=0 thr_start=0.5
 .csparam bit={bit}
@@ -15,12 +15,16 @@ fukuro-rx decode of a 1011 OOK burst
 vdd vdd 0 {vdd}
 xrx rf_in lo_p lo_n gain1 gain0 data vdd 0 fukuro_rx
 
-* antenna, 1011 with 20 ns edges
-vbits bits 0 pwl(0 0 {t_first} 0 {t_first+t_ramp} 1
-+ {t_first+bit} 1 {t_first+bit+t_ramp} 0
-+ {t_first+2*bit} 0 {t_first+2*bit+t_ramp} 1
-+ {t_first+4*bit} 1 {t_first+4*bit+t_ramp} 0)
-brf src 0 v = {rf_on*vs_peak} * sin(6.283185307*{f_rf}*time) * ({steady} + {1-steady}*v(bits))
+* The burst starts 1.5 us after the LO, whose start leaves a DC step in the TIA that the
+* VGA's input coupling takes about 1.5 us to lose.
+* antenna, 1011 as sines that start and stop at zero crossings of one continuous carrier
+* A behavioural source times a gate read the conversion gain 5 dB high here, so the burst
+* is built from plain sine sources, as in the front-end bench.
+.param on={rf_on*vs_peak} gated={rf_on*(1-steady)*vs_peak} t_start={(1-steady)*t_first}
+vb1 src s1 sin(0 {on} {f_rf} {t_start})
+vb2 s1 s2 sin(0 {-gated} {f_rf} {t_first+bit})
+vb3 s2 s3 sin(0 {gated} {f_rf} {t_first+2*bit})
+vb4 s3 0 sin(0 {-gated} {f_rf} {t_first+4*bit})
 rsrc src rf_in 50
 
 * LO through 50 ohm
@@ -49,14 +53,17 @@ xbias_aux vdd vdd vdd ib_env_aux ib_cmp_aux vcm_aux vdd 0 bias
 .control
 save v(xrx.vga_p) v(xrx.vga_n)
 
-* 1: the VGA output amplitude of this corner, over one IF period of a steady one
+* 1: the VGA output amplitude of this corner, by Fourier integrals over one IF period of a
+* steady one. The window starts 0.85 us after the LO, whose start leaves a decaying tail.
 alterparam steady=1
 reset
-tran 10p 0.85u 0.35u 10p
+tran 10p 1.35u 0.85u 10p
 let vout = v(xrx.vga_p) - v(xrx.vga_n)
-meas tran vout_max max vout from=0.35u to=0.85u
-meas tran vout_min min vout from=0.35u to=0.85u
-let aux = (vout_max - vout_min) / 2
+let vsin = vout * sin(6.283185307 * 2e6 * time)
+let vcos = vout * cos(6.283185307 * 2e6 * time)
+meas tran sin_part integ vsin from=0.85u to=1.35u
+meas tran cos_part integ vcos from=0.85u to=1.35u
+let aux = 2 / 0.5u * sqrt(sin_part^2 + cos_part^2)
 echo "VGA output $&aux V peak differential"
 
 * 2: the threshold reached by the replica demodulator after 50 us of 1011
@@ -80,7 +87,7 @@ alterparam aux_peak=0
 alterparam thr_start=$&thr_level
 reset
 save v(data)
-tran 10p 5u 0 10p
+tran 10p 5.5u 0 10p
 rusage totaltime
 set wr_singlescale
 set wr_vecnames

@@ -5,7 +5,7 @@ fukuro-rx decode of 10110100 with the threshold from rest
 .param f_lo=2.438e9 f_rf=2.440e9 t_edge=20p
 * -70 dBm available: 200 uV EMF behind 50 ohm
 .param vs_peak=200u
-.param bit=1u t_first=0.3u t_ramp=20n
+.param bit=1u t_first=1.5u t_ramp=20n
 .csparam bit={bit}
 .csparam t_first={t_first}
 .csparam supply={vdd}
@@ -13,14 +13,15 @@ fukuro-rx decode of 10110100 with the threshold from rest
 vdd vdd 0 {vdd}
 xrx rf_in lo_p lo_n gain1 gain0 data vdd 0 fukuro_rx
 
-* antenna, 10110100 with 20 ns edges
-vbits bits 0 pwl(0 0 {t_first} 0 {t_first+t_ramp} 1
-+ {t_first+bit} 1 {t_first+bit+t_ramp} 0
-+ {t_first+2*bit} 0 {t_first+2*bit+t_ramp} 1
-+ {t_first+4*bit} 1 {t_first+4*bit+t_ramp} 0
-+ {t_first+5*bit} 0 {t_first+5*bit+t_ramp} 1
-+ {t_first+6*bit} 1 {t_first+6*bit+t_ramp} 0)
-brf src 0 v = {vs_peak} * sin(6.283185307*{f_rf}*time) * v(bits)
+* The burst starts 1.5 us after the LO, whose start leaves a DC step in the TIA that the
+* VGA's input coupling takes about 1.5 us to lose.
+* antenna, 10110100 as sines that start and stop at zero crossings of one continuous carrier
+vb1 src s1 sin(0 {vs_peak} {f_rf} {t_first})
+vb2 s1 s2 sin(0 {-vs_peak} {f_rf} {t_first+bit})
+vb3 s2 s3 sin(0 {vs_peak} {f_rf} {t_first+2*bit})
+vb4 s3 s4 sin(0 {-vs_peak} {f_rf} {t_first+4*bit})
+vb5 s4 s5 sin(0 {vs_peak} {f_rf} {t_first+5*bit})
+vb6 s5 0 sin(0 {-vs_peak} {f_rf} {t_first+6*bit})
 rsrc src rf_in 50
 
 * LO through 50 ohm
@@ -35,7 +36,7 @@ vg0 gain0 0 {vdd}
 * The threshold starts from its no-signal level, the operating point.
 .control
 save v(data) v(xrx.env) v(xrx.thr)
-tran 10p 9u 0 10p
+tran 10p 10u 0 10p
 rusage totaltime
 set wr_singlescale
 set wr_vecnames

@@ -102,16 +102,23 @@ def test_frontend_garbled_line_fails(tmp_path, capsys):
 S11_LOADS = {2.40e9: 100.0, 2.44e9: 20.0, 2.48e9: 60.0 + 10j}
 
 
-def s11_folder(folder, frequencies):
+def s11_folder(folder, frequencies, shared=False):
+    """Write one record a tone, or with shared=True one multi-tone record."""
     time = uneven_time(27e-9, 1e-12, 6e-12)
+    voltage = np.zeros_like(time)
+    current = np.zeros_like(time)
     for index, frequency in enumerate(frequencies, start=1):
         load = S11_LOADS[frequency]
-        current = 1.0 / (Z0 + load)
-        phasor = np.exp(2j * np.pi * frequency * time)
-        write_table(
-            folder / f"s11_{index}.dat",
-            [("time", time), ("vpin", np.real(current * load * phasor)), ("ipin", np.real(current * phasor))],
-        )
+        phasor = np.exp(2j * np.pi * frequency * time) / (Z0 + load)
+        if not shared:
+            voltage = np.zeros_like(time)
+            current = np.zeros_like(time)
+        voltage += np.real(load * phasor)
+        current += np.real(phasor)
+        if not shared:
+            write_table(folder / f"s11_{index}.dat", [("time", time), ("vpin", voltage), ("ipin", current)])
+    if shared:
+        write_table(folder / "s11.dat", [("time", time), ("vpin", voltage), ("ipin", current)])
     params = {"n_tones": len(frequencies), "z0": Z0, "t_start": 1e-9, "t_period": 25e-9}
     params.update({f"f_{index}": frequency for index, frequency in enumerate(frequencies, start=1)})
     write_params(folder / "params.txt", params)
@@ -296,19 +303,7 @@ def test_unknown_bench_and_missing_folder_fail(capsys):
 
 
 def test_s11_reads_every_tone_from_one_multitone_record(tmp_path, capsys):
-    frequencies = [2.40e9, 2.44e9, 2.48e9]
-    time = uneven_time(27e-9, 1e-12, 6e-12)
-    voltage = np.zeros_like(time)
-    current = np.zeros_like(time)
-    for frequency in frequencies:
-        load = S11_LOADS[frequency]
-        phasor = np.exp(2j * np.pi * frequency * time) / (Z0 + load)
-        voltage += np.real(load * phasor)
-        current += np.real(phasor)
-    write_table(tmp_path / "s11.dat", [("time", time), ("vpin", voltage), ("ipin", current)])
-    params = {"n_tones": 3, "z0": Z0, "t_start": 1e-9, "t_period": 25e-9}
-    params.update({f"f_{index}": frequency for index, frequency in enumerate(frequencies, start=1)})
-    write_params(tmp_path / "params.txt", params)
+    s11_folder(tmp_path, [2.40e9, 2.44e9, 2.48e9], shared=True)
     code, figures, captured = run("s11", tmp_path, capsys)
     assert code == 0
     assert figures == {"s11_max_db": pytest.approx(20 * math.log10(30 / 70), abs=0.02)}

@@ -13,7 +13,23 @@ RF is 2.440 GHz, the LO 2.438 GHz (low side, from the chip or the bench), IF 2 M
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (no layout is drawn yet). The model rows wait for the Python model. RESULTS_TABLE
+Every figure below is from the schematic with estimated wire loads, since no layout is drawn yet. The figures come from `signoff run signoff/rx.toml` (run A, 2026-12-22, 23 min on 8 cores, 122 min of CPU) and, for the decode rows, from `signoff sim signoff/rx.toml decode` at the four corners (run B, 2026-12-22). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors at their slow and fast corners.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Run |
+|---|---|---|---|---|---|---|
+| Conversion gain, maximum gain (dB) | at least 60 | 63.1 | 61.2 | 61.5 | 62.8 | A, schematic |
+| S11, worst of nine tones 2.400 to 2.484 GHz (dB) | at most -10 | -16.9 | -19.6 | -19.5 | -15.5 | A, schematic |
+| Noise figure estimate (dB) | at most 13 (stretch 10) | 8.3 | 9.1 | 9.9 | 8.3 | A, schematic |
+| Supply current, LO running (mA) | at most 3.0 at tt | 1.72 | | | | A, schematic |
+| Bit errors, -70 dBm 1011 | 0 | DECODE_TT | DECODE_SSC | DECODE_SSH | DECODE_FFH | B, schematic |
+| Comparator threshold, 1 sigma of 30 samples (mV) | at most 5 at ss_cold | | 2.39 (mean 19.95) | | | A, schematic |
+| LNTA stability factor mu, 0.1 to 10 GHz | at least 1 | 1.063 | 1.040 | 1.023 | 1.162 | A, schematic |
+| TIA phase margin, differential / common mode (deg) | at least 45 | 59.5 / 73.8 | 64.5 / 78.7 | 61.0 / 75.7 | 55.8 / 70.1 | A, schematic |
+| VGA phase margin, worst step, differential / common mode (deg) | at least 45 | 79.8 / 73.3 | 87.9 / 78.6 | 82.5 / 75.7 | 73.0 / 68.8 | A, schematic |
+| Start-up from a dead supply, bias, LNTA, TIA, VGA and envelope levels (us) | at most 10 | 4.9 | 5.9 | 5.8 | 3.6 | A, schematic |
+| Model BER at -74 dBm, model gain error, model IIP3 | | not built | | | | |
+
+The noise figure meets the 10 dB stretch row at every corner, by 0.1 dB at ss_hot. The gain is above the limit everywhere but 1.8 dB short of the 63 dB design target at ss_cold. What is not met or not built is listed in `signoff/pending`.
 
 ## Ports
 
