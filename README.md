@@ -13,7 +13,7 @@ RF is 2.440 GHz, the LO 2.438 GHz (low side, from the chip or the bench), IF 2 M
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, since no layout is drawn yet. The figures come from `signoff run signoff/rx.toml` (run A, 2026-12-22, 23 min on 8 cores, 122 min of CPU) and, for the decode rows, from `signoff sim signoff/rx.toml decode` at the four corners (run B, 2026-12-22). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors at their slow and fast corners.
+Every figure below is from the schematic with estimated wire loads, since no layout is drawn yet. The figures come from `signoff run signoff/rx.toml` (run A, 2026-12-22, 23 min on 8 cores, 122 min of CPU) and, for the decode rows, from the same `signoff run` made by `.ci/run` on a clean clone of the final commit (run B, 2026-12-22). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors at their slow and fast corners.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Run |
 |---|---|---|---|---|---|---|
@@ -21,7 +21,7 @@ Every figure below is from the schematic with estimated wire loads, since no lay
 | S11, worst of nine tones 2.400 to 2.484 GHz (dB) | at most -10 | -16.9 | -19.6 | -19.5 | -15.5 | A, schematic |
 | Noise figure estimate (dB) | at most 13 (stretch 10) | 8.3 | 9.1 | 9.9 | 8.3 | A, schematic |
 | Supply current, LO running (mA) | at most 3.0 at tt | 1.72 | | | | A, schematic |
-| Bit errors, -70 dBm 1011 | 0 | DECODE_TT | DECODE_SSC | DECODE_SSH | DECODE_FFH | B, schematic |
+| Bit errors, -70 dBm 1011 | 0 | 0 (1011) | 0 (1011) | 0 (1011) | 0 (1011) | B, schematic |
 | Comparator threshold, 1 sigma of 30 samples (mV) | at most 5 at ss_cold | | 2.39 (mean 19.95) | | | A, schematic |
 | LNTA stability factor mu, 0.1 to 10 GHz | at least 1 | 1.063 | 1.040 | 1.023 | 1.162 | A, schematic |
 | TIA phase margin, differential / common mode (deg) | at least 45 | 59.5 / 73.8 | 64.5 / 78.7 | 61.0 / 75.7 | 55.8 / 70.1 | A, schematic |
@@ -30,6 +30,8 @@ Every figure below is from the schematic with estimated wire loads, since no lay
 | Model BER at -74 dBm, model gain error, model IIP3 | | not built | | | | |
 
 The noise figure meets the 10 dB stretch row at every corner, by 0.1 dB at ss_hot. The gain is above the limit everywhere but 1.8 dB short of the 63 dB design target at ss_cold. What is not met or not built is listed in `signoff/pending`.
+
+The S11 of every corner (run A) and the decoded burst at tt (run B) are plotted in `doc/plots/s11.png` and `doc/plots/decode_tt.png`, which `doc/plots/make_plots.py` generates from the run folders.
 
 ## Ports
 
@@ -63,7 +65,7 @@ python3 -m pip install -r requirements.txt && make test
 | `make signoff` | `signoff run signoff/rx.toml`, every row at every corner |
 | `make test` | pytest on the measurement code in `fukuro/` |
 
-A whole-chain decode takes about a quarter of an hour of CPU at one corner, so `make corners` is best left running.
+A whole-chain decode takes about 24 minutes at one corner (the wall time of each single-thread decode run in run B, with eight runs sharing the cores), and the whole `signoff run` took 27 minutes on 8 cores in run B, so `make corners` is best left running.
 
 ## Layout of the project
 
@@ -80,3 +82,5 @@ A whole-chain decode takes about a quarter of an hour of CPU at one corner, so `
 ## Measurement conventions
 
 Conversion gain is the VGA's differential output at the IF over the voltage at a matched 50 ohm antenna pin (half the source EMF), from a -80 dBm transient. S11 comes from nine tones with the LO running, taken as incident and reflected waves by DFT. The noise figure is an estimate, because ngspice has no periodic noise analysis: the LNTA's noise from `.noise` at RF with one switch held, doubled for the image band, plus the IF chain's input-referred noise from `.noise` at 2 MHz, combined through the mixer's 2/pi conversion. Supply current is a transient average with the LO running.
+
+When the LO starts, the mixer's switching steps the TIA output, and `data` reads 1 for about 0.7 us (see the plot). Allow 1.5 us after enabling the LO before a burst is expected; the decode benches start the burst 1.5 us after the LO for this reason.
