@@ -10,6 +10,8 @@ SEED ?= 7
 SAMPLES ?= 2
 CORNER ?= tt
 RUNS := runs
+comma := ,
+space := $(empty) $(empty)
 
 .PHONY: test typical corners mc decode8 detector signoff
 
@@ -22,23 +24,22 @@ typical:
 corners:
 	@mkdir -p $(RUNS)
 	@echo "# make corners, decode of 1011 at -70 dBm; made by make corners" > $(RUNS)/corners.txt
+	signoff sim $(CONFIG) decode --corner $(subst $(space),$(comma),$(CORNERS)) -j 4 --out build/signoff/corners 2>&1 | tee -a $(RUNS)/corners.txt
 	@for corner in $(CORNERS); do \
-	    echo "== $$corner" | tee -a $(RUNS)/corners.txt; \
-	    signoff sim $(CONFIG) decode --corner $$corner 2>&1 | tee -a $(RUNS)/corners.txt; \
-	    grep -h "sent\|analysis time" build/signoff/rx.sim.decode/spec/decode/$$corner/*.log | tee -a $(RUNS)/corners.txt; \
+	    echo "$$corner: $$(grep -h sent build/signoff/corners/spec/decode/$$corner/post.log)" | tee -a $(RUNS)/corners.txt; \
 	done
 
 mc:
 	@mkdir -p $(RUNS)
 	@echo "# make mc VDD=$(VDD) SEED=$(SEED) SAMPLES=$(SAMPLES) CORNER=$(CORNER); made by make mc" > $(RUNS)/mc.txt
-	signoff sim $(CONFIG) decode --corner $(CORNER) --at vdd=$(VDD) --samples $(SAMPLES) --seed $(SEED) 2>&1 | tee -a $(RUNS)/mc.txt
-	@grep -rh "sent\|analysis time" build/signoff/rx.sim.decode/spec/decode/ | tee -a $(RUNS)/mc.txt
+	signoff sim $(CONFIG) decode --corner $(CORNER) --at vdd=$(VDD) --samples $(SAMPLES) --seed $(SEED) --out build/signoff/mc 2>&1 | tee -a $(RUNS)/mc.txt
+	@grep -rh sent build/signoff/mc/spec/decode/ | tee -a $(RUNS)/mc.txt
 
 decode8:
 	@mkdir -p $(RUNS)
 	@echo "# make decode8, 10110100 with the threshold from rest; made by make decode8" > $(RUNS)/decode8.txt
 	signoff sim $(CONFIG) decode8 --corner $(CORNER) 2>&1 | tee -a $(RUNS)/decode8.txt
-	@grep -rh "sent\|analysis time" build/signoff/rx.sim.decode8/spec/decode8/ | tee -a $(RUNS)/decode8.txt
+	@grep -rh sent build/signoff/rx.sim.decode8/spec/decode8/ | tee -a $(RUNS)/decode8.txt
 
 detector:
 	signoff sim $(CONFIG) detector_sweep --corner ss_cold
