@@ -3,7 +3,7 @@
 .subckt lnta_bias ib pbias vdd vss
 
 * reference mirror
-* lvt 8 um x 1 um at 40 uA: leaves the bias block's sink 0.6 V at 1.62 V
+* lvt 8 um x 1 um at 40 uA: leaves the bias block's sink about 0.7 V at ss_cold
 xpa ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.2 as=1.2 pd=10 ps=10
 xpb nref ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.2 as=1.2 pd=10 ps=10
 * one finger of the LNTA nfet at its finger current, 40 uA

@@ -15,7 +15,7 @@ xmn out gate vss vss sky130_fd_pr__nfet_01v8 w=112 l=0.15 nf=28 ad=16.2 as=16.2 
 xmp out pgate vdd vdd sky130_fd_pr__pfet_01v8 w=224 l=0.15 nf=56 ad=32.5 as=32.5 pd=240 ps=240
 
 * pfet gate coupling and bias
-* 2 pF: 33 ohm against 0.2 pF of pfet gate
+* 2 pF: 33 ohm against about 0.35 pF of pfet gate
 xcp gate pgate sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * 20 kohm: far above the 250 ohm input, small noise at the gate
 xrbp pbias pgate vss sky130_fd_pr__res_high_po w=0.35 l=21
