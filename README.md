@@ -21,7 +21,7 @@ Every figure below is from the schematic with estimated wire loads, since no lay
 | S11, worst of nine tones 2.400 to 2.484 GHz (dB) | at most -10 | -16.9 | -19.6 | -19.5 | -15.5 | A, schematic |
 | Noise figure estimate (dB) | at most 13 (stretch 10) | 8.3 | 9.1 | 9.9 | 8.3 | A, schematic |
 | Supply current, LO running (mA) | at most 3.0 at tt | 1.72 | | | | A, schematic |
-| Bit errors, -70 dBm 1011 | 0 | 0 (1011) | 0 (1011) | 0 (1011) | 0 (1011) | B, schematic |
+| Bit errors, -70 dBm 1011 | 0 | 0 (1011) | 0 (1011) | 0 (1011) | 0 (1011) | B and `make corners` (runs/corners.txt), schematic |
 | Comparator threshold, 1 sigma of 30 samples (mV) | at most 5 at ss_cold | | 2.39 (mean 19.95) | | | A, schematic |
 | LNTA stability factor mu, 0.1 to 10 GHz | at least 1 | 1.063 | 1.040 | 1.023 | 1.162 | A, schematic |
 | TIA phase margin, differential / common mode (deg) | at least 45 | 59.5 / 73.8 | 64.5 / 78.7 | 61.0 / 75.7 | 55.8 / 70.1 | A, schematic |
@@ -29,7 +29,7 @@ Every figure below is from the schematic with estimated wire loads, since no lay
 | Start-up from a dead supply, bias, LNTA, TIA, VGA and envelope levels (us) | at most 10 | 4.9 | 5.9 | 5.8 | 3.6 | A, schematic |
 | Model BER at -74 dBm, model gain error, model IIP3 | | not built | | | | |
 
-The noise figure meets the 10 dB stretch row at every corner, by 0.1 dB at ss_hot. The gain is above the limit everywhere but 1.8 dB short of the 63 dB design target at ss_cold. What is not met or not built is listed in `signoff/pending`.
+`make mc VDD=1.62 SEED=7` (tt process, 1.62 V, two mismatch samples and the plain run, `runs/mc.txt`) also decodes 1011 with no error. `make decode8` has not been run to the end yet. The noise figure meets the 10 dB stretch row at every corner, by 0.1 dB at ss_hot. The gain is above the limit everywhere but 1.8 dB short of the 63 dB design target at ss_cold. What is not met or not built is listed in `signoff/pending`.
 
 The S11 of every corner (run A) and the decoded burst at tt (run B) are plotted in `doc/plots/s11.png` and `doc/plots/decode_tt.png`, which `doc/plots/make_plots.py` generates from the run folders.
 
