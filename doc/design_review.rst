@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading it against the specification before any design work, and a second reading added three cases. Each row gives the failing case, its severity, what was done about it, and the bench or run that covers it. Figures are hand arithmetic unless the last column names a run.
+The plan was reviewed by reading it against the specification before any design work, and a second reading added three cases. Each row gives the failing case, its severity, what was done about it, and the bench or run that covers it. Figures in the first column are hand arithmetic from the review. Figures in the fix column are schematic, from the benches in the last column run with `signoff run` or `signoff sim` on 2026-12-22, except the detector gain, the band edges and the ripple, which come from the block design-aid decks of the first cut.
 
 .. list-table::
    :header-rows: 1
