@@ -1,5 +1,6 @@
 """Noise figure by Friis."""
 
+import cmath
 import math
 from dataclasses import dataclass
 
@@ -45,3 +46,26 @@ def noise_figure(rf_excess, transconductance, if_noise, source_resistance):
     rf_factor = 1 + rf_excess / source_noise
     if_part = if_noise / (MIXER_CONVERSION**2 * transconductance**2 * source_noise)
     return NoiseFigure(rf_factor=rf_factor, rf_part=2 * rf_factor, if_part=if_part)
+
+
+# Largest difference allowed between the admittance the deck placed and the record's
+ADMITTANCE_TOLERANCE = 0.01
+
+
+def placed_admittance(record_admittance, placed_conductance, placed_susceptance):
+    """Return the admittance the deck placed, failing if it is not the record's.
+
+    The deck places the mixer's IF admittance from its own Fourier integrals, and
+    record_admittance is the same quantity from the written record.
+    """
+    if record_admittance == 0 or not cmath.isfinite(record_admittance):
+        raise MeasurementError(f"mixer IF admittance from the record is {record_admittance}")
+    if not placed_conductance > 0:
+        raise MeasurementError(f"placed mixer conductance {placed_conductance} S is not positive")
+    placed = complex(placed_conductance, placed_susceptance)
+    error = abs(placed - record_admittance) / abs(record_admittance)
+    if error > ADMITTANCE_TOLERANCE:
+        raise MeasurementError(
+            f"the deck placed {placed:.4g} S across the TIA inputs, but its record gives {record_admittance:.4g} S"
+        )
+    return placed

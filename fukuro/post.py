@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from fukuro.bits import bit_errors, decode_bits, pattern_text
-from fukuro.noise import noise_figure
+from fukuro.noise import noise_figure, placed_admittance
 from fukuro.records import (
     MeasurementError,
     complex_column,
@@ -84,11 +84,30 @@ def s11(folder):
     return lines
 
 
+def mixer_admittance(folder):
+    """Return the running mixer's IF admittance from its record, checked against the one placed."""
+    params = read_params(folder / "impedance.txt")
+    f_if, t_start, t_period, conductance, susceptance = require(
+        params, ["f_if", "t_start", "t_period", "g_placed", "b_placed"], "impedance.txt"
+    )
+    table = read_table(folder / "mixer.dat")
+    time = real_column(table, "time", "mixer.dat")
+    voltage = tone_amplitude(time, real_column(table, "vd", "mixer.dat"), f_if, t_start, t_period)
+    current = tone_amplitude(time, real_column(table, "id", "mixer.dat"), f_if, t_start, t_period)
+    if voltage == 0:
+        raise MeasurementError("no IF drive across the mixer ports")
+    return placed_admittance(current / voltage, conductance, susceptance), f_if
+
+
 def nf(folder):
+    admittance, f_if = mixer_admittance(folder)
+    impedance = 1 / admittance
     values = read_params(folder / "noise.txt")
     rf_excess, gm, if_noise, rs = require(values, ["rf_excess", "gm", "if_noise", "rs"], "noise.txt")
     result = noise_figure(rf_excess, gm, if_noise, rs)
     return [
+        f"running mixer at {f_if / 1e6:.4g} MHz: {impedance.real:.4g} {impedance.imag:+.4g}j ohm differential "
+        f"(|Z| {abs(impedance):.4g} ohm), placed noiselessly across the TIA inputs",
         f"RF noise factor {result.rf_factor:.4g} ({10 * math.log10(result.rf_factor):.2f} dB), "
         f"doubled by the image band to {result.rf_part:.4g}",
         f"IF noise factor added {result.if_part:.4g}",

@@ -153,6 +153,25 @@ def test_s11_missing_tone_frequency_fails(tmp_path, capsys):
 
 
 # Noise figure
+MIXER_R = 700.0
+MIXER_C = 40e-12
+
+
+def mixer_folder(folder, resistance=MIXER_R, capacitance=MIXER_C, placed=None):
+    """Write a running-mixer record of 2 mV across R parallel C, and the admittance the deck placed."""
+    omega = 2 * np.pi * 2e6
+    time = uneven_time(1.52e-6, 5e-12, 40e-12)
+    phase = 0.4
+    voltage = 2e-3 * np.sin(omega * time + phase)
+    current = voltage / resistance + capacitance * 2e-3 * omega * np.cos(omega * time + phase)
+    write_table(folder / "mixer.dat", [("time", time), ("vd", voltage), ("id", current)])
+    conductance, susceptance = placed if placed else (1 / resistance, omega * capacitance)
+    write_params(
+        folder / "impedance.txt",
+        {"f_if": 2e6, "t_start": 1e-6, "t_period": 0.5e-6, "g_placed": conductance, "b_placed": susceptance},
+    )
+
+
 def test_nf_from_noise_file(tmp_path, capsys):
     source_noise = 4 * 1.380649e-23 * 290 * Z0
     if_noise = (2 / math.pi) ** 2 * 0.03**2 * source_noise
@@ -160,14 +179,56 @@ def test_nf_from_noise_file(tmp_path, capsys):
         tmp_path / "noise.txt",
         {"rf_excess": f"{1.5 * source_noise:.9e}", "gm": 0.03, "if_noise": f"{if_noise:.9e}", "rs": Z0},
     )
+    mixer_folder(tmp_path)
     code, figures, captured = run("nf", tmp_path, capsys)
     assert code == 0
     assert figures == {"nf_db": pytest.approx(10 * math.log10(6.0), abs=1e-4)}
     assert "RF noise factor 2.5 (3.98 dB)" in captured.out
 
 
+def test_nf_prints_the_running_mixer_impedance(tmp_path, capsys):
+    write_params(tmp_path / "noise.txt", {"rf_excess": 1e-18, "gm": 0.03, "if_noise": 1e-23, "rs": Z0})
+    mixer_folder(tmp_path)
+    code, _, captured = run("nf", tmp_path, capsys)
+    assert code == 0
+
+    # 700 ohm parallel 40 pF at 2 MHz is 623 - 219j ohm
+    expected = 1 / complex(1 / MIXER_R, 2 * np.pi * 2e6 * MIXER_C)
+    match = re.search(r"running mixer at 2 MHz: (\S+) (\S+)j ohm differential", captured.out)
+    assert match
+    assert float(match.group(1)) == pytest.approx(expected.real, rel=2e-3)
+    assert float(match.group(2)) == pytest.approx(expected.imag, rel=2e-3)
+    assert expected.imag < -200
+
+
+@pytest.mark.parametrize(
+    "placed, reason",
+    [
+        ((1 / MIXER_R, -2 * np.pi * 2e6 * MIXER_C), "placed"),
+        ((2 / MIXER_R, 2 * np.pi * 2e6 * MIXER_C), "placed"),
+        ((-1 / MIXER_R, 2 * np.pi * 2e6 * MIXER_C), "not positive"),
+    ],
+)
+def test_nf_fails_where_the_placed_admittance_is_not_the_record(tmp_path, capsys, placed, reason):
+    write_params(tmp_path / "noise.txt", {"rf_excess": 1e-18, "gm": 0.03, "if_noise": 1e-23, "rs": Z0})
+    mixer_folder(tmp_path, placed=placed)
+    code, figures, captured = run("nf", tmp_path, capsys)
+    assert code == 1 and figures == {}
+    assert reason in captured.err
+
+
+def test_nf_without_mixer_record_fails(tmp_path, capsys):
+    write_params(tmp_path / "noise.txt", {"rf_excess": 1e-18, "gm": 0.03, "if_noise": 1e-23, "rs": Z0})
+    mixer_folder(tmp_path)
+    (tmp_path / "mixer.dat").unlink()
+    code, figures, captured = run("nf", tmp_path, capsys)
+    assert code == 1 and figures == {}
+    assert "missing file" in captured.err
+
+
 def test_nf_missing_name_fails(tmp_path, capsys):
     write_params(tmp_path / "noise.txt", {"rf_excess": 1e-18, "gm": 0.03, "rs": Z0})
+    mixer_folder(tmp_path)
     code, figures, captured = run("nf", tmp_path, capsys)
     assert code == 1 and figures == {}
     assert "lacks if_noise" in captured.err
