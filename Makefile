@@ -19,27 +19,22 @@ test:
 	python3 -m pytest -q tests
 
 typical:
-	signoff sim $(CONFIG) decode --corner tt
+	python3 scripts/follow.py --out build/typical signoff sim $(CONFIG) decode --corner tt --samples 0
 
 corners:
 	@mkdir -p $(RUNS)
 	@echo "# make corners, decode of 1011 at -70 dBm; made by make corners" > $(RUNS)/corners.txt
-	signoff sim $(CONFIG) decode --corner $(subst $(space),$(comma),$(CORNERS)) -j 4 --out build/signoff/corners 2>&1 | tee -a $(RUNS)/corners.txt
-	@for corner in $(CORNERS); do \
-	    echo "$$corner: $$(grep -h sent build/signoff/corners/spec/decode/$$corner/post.log)" | tee -a $(RUNS)/corners.txt; \
-	done
+	python3 scripts/follow.py --out build/corners signoff sim $(CONFIG) decode --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 -j 4 2>&1 | tee -a $(RUNS)/corners.txt
 
 mc:
 	@mkdir -p $(RUNS)
 	@echo "# make mc VDD=$(VDD) SEED=$(SEED) SAMPLES=$(SAMPLES) CORNER=$(CORNER); made by make mc" > $(RUNS)/mc.txt
-	signoff sim $(CONFIG) decode --corner $(CORNER) --at vdd=$(VDD) --samples $(SAMPLES) --seed $(SEED) --out build/signoff/mc 2>&1 | tee -a $(RUNS)/mc.txt
-	@grep -rh sent build/signoff/mc/spec/decode/ | tee -a $(RUNS)/mc.txt
+	python3 scripts/follow.py --out build/mc signoff sim $(CONFIG) decode --corner $(CORNER) --at vdd=$(VDD) --samples $(SAMPLES) --seed $(SEED) 2>&1 | tee -a $(RUNS)/mc.txt
 
 decode8:
 	@mkdir -p $(RUNS)
-	@echo "# make decode8, 10110100 with the threshold from rest; made by make decode8" > $(RUNS)/decode8.txt
-	signoff sim $(CONFIG) decode8 --corner $(CORNER) 2>&1 | tee -a $(RUNS)/decode8.txt
-	@grep -rh sent build/signoff/rx.sim.decode8/spec/decode8/ | tee -a $(RUNS)/decode8.txt
+	@echo "# make decode8 CORNER=$(CORNER), 10110100 with the threshold from rest; made by make decode8" > $(RUNS)/decode8.txt
+	python3 scripts/follow.py --out build/decode8 signoff sim $(CONFIG) decode8 --corner $(CORNER) 2>&1 | tee -a $(RUNS)/decode8.txt
 
 detector:
 	signoff sim $(CONFIG) detector_sweep --corner ss_cold

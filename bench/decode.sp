@@ -2,10 +2,13 @@ fukuro-rx decode of a 1011 OOK burst
 
 .include ../circuit/fukuro_rx.sp
 
+* KLU solves this transient about 12% faster than the default solver
+.options klu
+
 .param f_lo=2.438e9 f_rf=2.440e9 t_edge=20p t_lo={1/f_lo}
 * -70 dBm available: 200 uV EMF behind 50 ohm
 .param vs_peak=200u
-.param bit=1u t_first=1.5u t_ramp=20n
+.param bit=1u t_first=0.2u t_ramp=20n
 * switches between the three runs
 .param lo_on=1 rf_on=1 steady=0 aux_peak=0 thr_start=0.5
 .csparam bit={bit}
@@ -15,8 +18,6 @@ fukuro-rx decode of a 1011 OOK burst
 vdd vdd 0 {vdd}
 xrx rf_in lo_p lo_n gain1 gain0 data vdd 0 fukuro_rx
 
-* The burst starts 1.5 us after the LO, whose start leaves a DC step in the TIA that the
-* VGA's input coupling takes about 1.5 us to lose.
 * antenna, 1011 as sines that start and stop at zero crossings of one continuous carrier
 * A behavioural source times a gate read the conversion gain 5 dB high here, so the burst
 * is built from plain sine sources, as in the front-end bench.
@@ -27,8 +28,9 @@ vb3 s2 s3 sin(0 {gated} {f_rf} {t_first+2*bit})
 vb4 s3 0 sin(0 {-gated} {f_rf} {t_first+4*bit})
 rsrc src rf_in 50
 
-* LO through 50 ohm
-vlop lo_p_src 0 pulse(0 {lo_on*vdd} 0 {t_edge} {t_edge} {0.5*t_lo-t_edge} {t_lo})
+* LO through 50 ohm, both phases high while stopped
+* The LO starts at 0 and the burst 0.2 us later, once the switch gate bias has settled.
+vlop lo_p_src 0 pulse({lo_on*vdd} 0 {0.5*t_lo} {t_edge} {t_edge} {0.5*t_lo-t_edge} {t_lo})
 vlon lo_n_src 0 pulse({lo_on*vdd} 0 0 {t_edge} {t_edge} {0.5*t_lo-t_edge} {t_lo})
 rlop lo_p_src lo_p 50
 rlon lo_n_src lo_n 50
@@ -54,19 +56,22 @@ xbias_aux vdd vdd vdd ib_env_aux ib_cmp_aux vcm_aux vdd 0 bias
 save v(xrx.vga_p) v(xrx.vga_n)
 
 * 1: the VGA output amplitude of this corner, by Fourier integrals over one IF period of a
-* steady one. The window starts 0.85 us after the LO, whose start leaves a decaying tail.
+* steady one, 0.2 us after the LO and the tone start
+echo "decode: run 1 of 3, VGA output amplitude (0.7 us with the LO running)"
 alterparam steady=1
 reset
-tran 10p 1.35u 0.85u 10p
+tran 10p 0.7u 0 10p
 let vout = v(xrx.vga_p) - v(xrx.vga_n)
 let vsin = vout * sin(6.283185307 * 2e6 * time)
 let vcos = vout * cos(6.283185307 * 2e6 * time)
-meas tran sin_part integ vsin from=0.85u to=1.35u
-meas tran cos_part integ vcos from=0.85u to=1.35u
+meas tran sin_part integ vsin from=0.2u to=0.7u
+meas tran cos_part integ vcos from=0.2u to=0.7u
 let aux = 2 / 0.5u * sqrt(sin_part^2 + cos_part^2)
 echo "VGA output $&aux V peak differential"
+rusage totaltime
 
 * 2: the threshold reached by the replica demodulator after 50 us of 1011
+echo "decode: run 2 of 3, threshold of the replica demodulator (50 us, LO stopped)"
 alterparam steady=0
 * A stopped LO still sets a breakpoint at every edge, so its period is stretched too.
 alterparam lo_on=0
@@ -80,14 +85,18 @@ let thr_level = v(thr_aux)[length(v(thr_aux))-1]
 echo "settled threshold $&thr_level V"
 
 * 3: the burst, threshold started at that level
+* The decision needs no more than the simulator's usual accuracy, and a relative
+* tolerance of 1e-3 runs this longest transient in two thirds of the time.
+echo "decode: run 3 of 3, the burst (4.3 us with the LO running)"
 alterparam lo_on=1
 alterparam t_lo=4.101722724e-10
 alterparam rf_on=1
 alterparam aux_peak=0
 alterparam thr_start=$&thr_level
 reset
+option reltol=1e-3
 save v(data)
-tran 10p 5.5u 0 10p
+tran 10p 4.3u 0 10p
 rusage totaltime
 set wr_singlescale
 set wr_vecnames
@@ -96,6 +105,7 @@ wrdata decode.dat data
 echo "vdd $&supply" > params.txt
 echo "bit_period $&bit" >> params.txt
 echo "t_first $&t_first" >> params.txt
+echo "t_lo 0" >> params.txt
 echo "delay 0.3e-6" >> params.txt
 echo "n_bits 4" >> params.txt
 echo "bit_1 1" >> params.txt

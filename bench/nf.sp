@@ -62,7 +62,7 @@ cw_ifp_run ifr_p 0 60f
 cw_ifn_run ifr_n 0 60f
 cw_lop_run lor_p 0 40f
 cw_lon_run lor_n 0 40f
-vlop lor_p_src 0 pulse(0 {vdd} 0 {t_edge} {t_edge} {0.5/f_lo-t_edge} {1/f_lo})
+vlop lor_p_src 0 pulse({vdd} 0 {0.5/f_lo} {t_edge} {t_edge} {0.5/f_lo-t_edge} {1/f_lo})
 vlon lor_n_src 0 pulse({vdd} 0 0 {t_edge} {t_edge} {0.5/f_lo-t_edge} {1/f_lo})
 rlop_run lor_p_src lor_p 50
 rlon_run lor_n_src lor_n 50

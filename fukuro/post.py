@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fukuro.bits import bit_errors, decode_bits, pattern_text
+from fukuro.bits import decode_burst, pattern_text
 from fukuro.noise import noise_figure, placed_admittance
 from fukuro.records import (
     MeasurementError,
@@ -37,6 +37,10 @@ def _figure(name, value):
     return f"{name} = {value:.6g}"
 
 
+# Largest gain difference between two consecutive IF periods of a settled record
+SETTLED_DB = 0.1
+
+
 def frontend(folder):
     params = read_params(folder / "params.txt")
     f_if, vs_peak, t_start, t_period = require(params, ["f_if", "vs_peak", "t_start", "t_period"], "params.txt")
@@ -46,13 +50,21 @@ def frontend(folder):
     time = real_column(table, "time", "frontend.dat")
     output = real_column(table, "vout", "frontend.dat")
 
-    amplitude = abs(tone_amplitude(time, output, f_if, t_start, t_period))
-    if amplitude == 0:
-        raise MeasurementError("no IF tone at the output")
-    gain = amplitude / (vs_peak / 2)
+    # Gain in two consecutive windows, which must agree
+    gains = []
+    for start in (t_start, t_start + t_period):
+        amplitude = abs(tone_amplitude(time, output, f_if, start, t_period, periods=1))
+        if amplitude == 0:
+            raise MeasurementError("no IF tone at the output")
+        gains.append(20 * math.log10(amplitude / (vs_peak / 2)))
+    if abs(gains[1] - gains[0]) > SETTLED_DB:
+        raise MeasurementError(
+            f"gain moved from {gains[0]:.3f} to {gains[1]:.3f} dB between two IF periods, so the output has not settled"
+        )
     return [
         f"IF amplitude {amplitude:.6g} V peak for {vs_peak / 2:.6g} V peak at the pin",
-        _figure("gain_db", 20 * math.log10(gain)),
+        f"gain {gains[0]:.3f} dB from {t_start * 1e6:.3g} us, {gains[1]:.3f} dB one IF period later",
+        _figure("gain_db", gains[1]),
     ]
 
 
@@ -141,8 +153,8 @@ def lnta_stability(folder):
 
 def decode(folder):
     params = read_params(folder / "params.txt")
-    supply, bit_period, first_bit, delay, count = require(
-        params, ["vdd", "bit_period", "t_first", "delay", "n_bits"], "params.txt"
+    supply, bit_period, first_bit, delay, count, lo_start = require(
+        params, ["vdd", "bit_period", "t_first", "delay", "n_bits", "t_lo"], "params.txt"
     )
     count = _count(count, "n_bits")
     sent = require(params, [f"bit_{index}" for index in range(1, count + 1)], "params.txt")
@@ -155,10 +167,13 @@ def decode(folder):
     table = read_table(folder / "decode.dat")
     time = real_column(table, "time", "decode.dat")
     data = real_column(table, "data", "decode.dat")
-    received = decode_bits(time, data, supply, bit_period, first_bit, delay, count)
+    burst = decode_burst(time, data, supply, bit_period, first_bit, delay, sent, lo_start)
+    unsteady = ", ".join(str(index) for index in burst.unsteady) or "none"
     return [
-        f"sent {pattern_text(sent)} received {pattern_text(received)}",
-        _figure("bit_errors", bit_errors(sent, received)),
+        f"sent {pattern_text(sent)} received {pattern_text(burst.received)}",
+        f"ones between the LO start and the burst: {burst.false_ones}",
+        f"bits that change level in their middle half: {unsteady}",
+        _figure("bit_errors", burst.errors),
     ]
 
 

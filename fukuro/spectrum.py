@@ -24,8 +24,11 @@ def _check_record(time, values):
     return time, values
 
 
-def window_bounds(time, start, window_period):
-    """Return the start and stop of the largest whole number of window periods."""
+def window_bounds(time, start, window_period, periods=None):
+    """Return the start and stop of a whole number of window periods.
+
+    That is the given number of periods, or the largest number that fits.
+    """
     if not window_period > 0:
         raise MeasurementError(f"window period {window_period} s is not positive")
     if start < time[0]:
@@ -37,6 +40,12 @@ def window_bounds(time, start, window_period):
         raise MeasurementError(
             f"record from {start:.6g} s to {time[-1]:.6g} s is shorter than one window period of {window_period:.6g} s"
         )
+    if periods is not None:
+        if count < periods:
+            raise MeasurementError(
+                f"record from {start:.6g} s to {time[-1]:.6g} s holds {count} of the {periods} window periods asked for"
+            )
+        count = periods
     return start, start + count * window_period
 
 
@@ -58,11 +67,12 @@ def _linear_fourier(time, values, omega):
     return segments.sum()
 
 
-def tone_amplitude(time, values, frequency, start, window_period):
+def tone_amplitude(time, values, frequency, start, window_period, periods=None):
     """Return the complex peak amplitude A at frequency, so that v(t) holds Re(A exp(j 2 pi f t)).
 
     The record is taken as piecewise linear between its points, and the window
-    is the largest whole number of window periods from start that fits.
+    is the given number of window periods from start, or the largest number
+    that fits.
     """
     time, values = _check_record(time, values)
     if not frequency > 0:
@@ -76,7 +86,7 @@ def tone_amplitude(time, values, frequency, start, window_period):
         )
 
     # Clip the record to the window
-    begin, end = window_bounds(time, start, window_period)
+    begin, end = window_bounds(time, start, window_period, periods)
     inside = (time > begin) & (time < end)
     edges = np.interp([begin, end], time, values)
     window_time = np.concatenate(([begin], time[inside], [end]))

@@ -72,6 +72,33 @@ def test_frontend_gain_from_half_the_emf(tmp_path, capsys):
     assert figures == {"gain_db": pytest.approx(20 * math.log10(0.1 / 5e-5), abs=0.01)}
 
 
+def test_frontend_prints_both_windows(tmp_path, capsys):
+    frontend_folder(tmp_path)
+    code, _, captured = run("frontend", tmp_path, capsys)
+    assert code == 0
+    assert "gain 66.020 dB from 0.1 us, 66.020 dB one IF period later" in captured.out
+
+
+def test_frontend_output_still_settling_fails(tmp_path, capsys):
+    # The first window's tone is 2% weaker, 0.18 dB
+    time = uneven_time(1.2e-6, 0.5e-9, 3e-9)
+    amplitude = np.where(time < 6e-7, 0.098, 0.1)
+    output = amplitude * np.cos(2 * np.pi * 2e6 * time)
+    write_table(tmp_path / "frontend.dat", [("time", time), ("vout", output)])
+    write_params(tmp_path / "params.txt", {"f_if": 2e6, "vs_peak": 1e-4, "t_start": 1e-7, "t_period": 5e-7})
+    code, figures, captured = run("frontend", tmp_path, capsys)
+    assert code == 1 and figures == {}
+    assert "has not settled" in captured.err
+
+
+def test_frontend_record_shorter_than_two_windows_fails(tmp_path, capsys):
+    frontend_folder(tmp_path)
+    write_params(tmp_path / "params.txt", {"f_if": 2e6, "vs_peak": 1e-4, "t_start": 3e-7, "t_period": 5e-7})
+    code, figures, captured = run("frontend", tmp_path, capsys)
+    assert code == 1 and figures == {}
+    assert "shorter than one window period" in captured.err
+
+
 def test_frontend_missing_column_fails_without_figure(tmp_path, capsys):
     frontend_folder(tmp_path)
     text = (tmp_path / "frontend.dat").read_text().replace("vout", "vx  ", 1)
@@ -290,7 +317,7 @@ def test_lnta_stability_real_current_column_fails(tmp_path, capsys):
 
 
 # Decode
-def decode_folder(folder, received_bits, stop=7e-6, sent_bits=(1, 0, 1, 1)):
+def decode_folder(folder, received_bits, stop=7e-6, sent_bits=(1, 0, 1, 1), glitches=()):
     time = uneven_time(stop, 0.2e-9, 20e-9)
     changes = [2.3e-6 + index * 1e-6 for index in range(len(received_bits) + 1)]
     levels = [0] + list(received_bits)
@@ -299,8 +326,12 @@ def decode_folder(folder, received_bits, stop=7e-6, sent_bits=(1, 0, 1, 1)):
     for change, before, after in zip(changes, levels, levels[1:] + [0]):
         corner_time += [change, change + 5e-9]
         corner_level += [before, after]
-    write_table(folder / "decode.dat", [("time", time), ("data", 1.8 * np.interp(time, corner_time, corner_level))])
-    params = {"vdd": 1.8, "bit_period": 1e-6, "t_first": 2e-6, "delay": 0.3e-6, "n_bits": len(sent_bits)}
+    data = np.interp(time, corner_time, corner_level)
+    for start, end in glitches:
+        inside = (time >= start) & (time <= end)
+        data[inside] = 1 - data[inside]
+    write_table(folder / "decode.dat", [("time", time), ("data", 1.8 * data)])
+    params = {"vdd": 1.8, "bit_period": 1e-6, "t_first": 2e-6, "delay": 0.3e-6, "t_lo": 0, "n_bits": len(sent_bits)}
     params.update({f"bit_{index}": bit for index, bit in enumerate(sent_bits, start=1)})
     write_params(folder / "params.txt", params)
 
@@ -321,8 +352,34 @@ def test_decode_counts_a_flipped_bit(tmp_path, capsys):
     assert "sent 1011 received 1111" in captured.out
 
 
+def test_decode_counts_a_glitch_inside_a_bit(tmp_path, capsys):
+    decode_folder(tmp_path, [1, 0, 1, 1], glitches=[(2.6e-6, 2.65e-6)])
+    code, figures, captured = run("decode", tmp_path, capsys)
+    assert code == 0
+    assert figures == {"bit_errors": 1}
+    assert "sent 1011 received 1011" in captured.out
+    assert "change level in their middle half: 1" in captured.out
+
+
+def test_decode_counts_a_false_one_before_the_burst(tmp_path, capsys):
+    decode_folder(tmp_path, [1, 0, 1, 1], glitches=[(0.18e-6, 0.9e-6)])
+    code, figures, captured = run("decode", tmp_path, capsys)
+    assert code == 0
+    assert figures == {"bit_errors": 1}
+    assert "ones between the LO start and the burst: 1" in captured.out
+
+
+def test_decode_without_lo_start_fails(tmp_path, capsys):
+    decode_folder(tmp_path, [1, 0, 1, 1])
+    text = (tmp_path / "params.txt").read_text().replace("t_lo 0\n", "")
+    (tmp_path / "params.txt").write_text(text)
+    code, figures, captured = run("decode", tmp_path, capsys)
+    assert code == 1 and figures == {}
+    assert "lacks t_lo" in captured.err
+
+
 def test_decode_truncated_record_fails(tmp_path, capsys):
-    decode_folder(tmp_path, [1, 0, 1, 1], stop=5.5e-6)
+    decode_folder(tmp_path, [1, 0, 1, 1], stop=5.9e-6)
     code, figures, captured = run("decode", tmp_path, capsys)
     assert code == 1 and figures == {}
     assert "after the record ends" in captured.err

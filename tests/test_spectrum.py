@@ -44,6 +44,15 @@ def test_window_drops_the_tail_past_whole_periods():
     assert measured == pytest.approx(0.3, abs=1e-4)
 
 
+def test_window_of_one_period_ignores_the_next():
+    time = uneven_time(1.2e-6, 0.5e-9, 3e-9)
+    signal = np.where(time < 0.5e-6, 0.3, 0.6) * np.cos(2 * np.pi * 2e6 * time)
+    assert tone_amplitude(time, signal, 2e6, 0.0, 500e-9, periods=1) == pytest.approx(0.3, abs=1e-3)
+    assert tone_amplitude(time, signal, 2e6, 0.5e-6, 500e-9, periods=1) == pytest.approx(0.6, abs=1e-3)
+    with pytest.raises(MeasurementError, match="holds 2 of the 3 window periods"):
+        tone_amplitude(time, signal, 2e6, 0.0, 500e-9, periods=3)
+
+
 def test_window_shorter_than_one_period_fails():
     time = uneven_time(400e-9, 2e-9, 9e-9)
     signal = np.cos(2 * np.pi * 2e6 * time)
