@@ -13,7 +13,7 @@ RUNS := runs
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: test typical corners mc decode8 detector signoff
+.PHONY: test typical corners mc decode8 crossings detector signoff
 
 test:
 	python3 -m pytest -q tests
@@ -35,6 +35,9 @@ decode8:
 	@mkdir -p $(RUNS)
 	@echo "# make decode8 CORNER=$(CORNER), 10110100 with the threshold from rest; made by make decode8" > $(RUNS)/decode8.txt
 	python3 scripts/follow.py --out build/decode8 signoff sim $(CONFIG) decode8 --corner $(CORNER) 2>&1 | tee -a $(RUNS)/decode8.txt
+
+crossings:
+	JOBS=6 scripts/crossings.sh
 
 detector:
 	signoff sim $(CONFIG) detector_sweep --corner ss_cold
