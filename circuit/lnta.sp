@@ -4,7 +4,8 @@
 
 * series match capacitor
 * 10 pF: 6.5 ohm at 2.44 GHz, the coil sets the resonance
-xc1 rf gate sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* Top plate on the gate, so that the met3 bottom plate loads rf, ahead of the match, and not the gate.
+xc1 gate rf sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * nfet transconductor
 * 112 um in 28 fingers: 1.2 mA at gm/Id near 12
@@ -24,7 +25,8 @@ xrbp pbias pgate vss sky130_fd_pr__res_high_po w=0.35 l=21
 * 0.14 pF: brings the gate to the 0.5 pF that a Q = 2 match of 270 ohm needs
 xcsh gate pad sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
 * 110 ohm: loses the input from 4 to 10 GHz, where mu would fall under 1
-xrsh pad vss vss sky130_fd_pr__res_high_po w=5 l=0.5
+* l = 0.51: at 0.5 Magic's body of the drawn resistor falls under its poly.1a width
+xrsh pad vss vss sky130_fd_pr__res_high_po w=5 l=0.51
 
 * shunt feedback
 * 1.65 kohm: near 270 ohm at the input with the running mixer as load, and the nfet gate bias.
