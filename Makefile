@@ -13,7 +13,7 @@ RUNS := runs
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: test typical corners mc decode8 detector signoff
+.PHONY: test typical corners mc decode8 detector signoff gds layout
 
 test:
 	python3 -m pytest -q tests
@@ -46,3 +46,16 @@ detector:
 
 signoff:
 	signoff run $(CONFIG)
+
+gds:
+	@mkdir -p build/gds
+	python3 layout/core.py build/gds/core.gds
+
+layout: gds
+	@echo "== DRC, LVS and extraction of the core"
+	signoff run signoff/core.toml --only drc,lvs,pex -j 1
+	signoff extract signoff/core.toml
+	@echo "== layout picture"
+	klayout -zz -r doc/plots/core_layout.py
+	@echo "== extracted core at tt: s11 and frontend"
+	signoff sim signoff/rx.toml s11 frontend --corner tt -j 2 --out build/signoff/layout

@@ -31,12 +31,8 @@ xcmp env thr data ib_cmp vdd vss comparator
 xbias ib_core ib_tia ib_vga ib_env ib_cmp vcm vdd vss bias
 
 * wire load estimates
-* Placed here, never in a leaf, so that a drawn leaf stays LVS-clean.
-cw_rf rf vss 30f
-cw_lop lo_p vss 40f
-cw_lon lo_n vss 40f
-cw_ifp if_p vss 60f
-cw_ifn if_n vss 60f
+* Placed here, never in a leaf, so that a drawn leaf stays LVS-clean. The core's own nets
+* (rf, lo_p, lo_n, if_p, if_n) carry none, because the core is simulated from its extraction.
 cw_tiap tia_p vss 40f
 cw_tian tia_n vss 40f
 cw_vgap vga_p vss 40f

@@ -639,7 +639,9 @@ def switches(x0, y0):
 
 def draw():
     xc = 100000
+    print("core: LNTA rows with the replica and reference")
     amp = amplifier(xc)
+    print("core: mirror, servo and tail")
     base = bias(amp["left"], amp)
     left, right = amp["left"], amp["right"]
     gate_y, pgate_y = amp["gate_y"], amp["pgate_y"]
@@ -683,6 +685,8 @@ def draw():
     vline("met3", spine_x, rbp_high[1], cp_bottom[1] + 10, 600)
     box("met3", spine_x - 300, pgate_strap[1], pgate_strap[0], pgate_strap[3])
     box("met4", c1_top[2] - 10, cp_top[1], cp_top[0] + 10, min(c1_top[3], cp_top[3]))
+
+    print("core: capacitors, resistors and the switch pair")
 
     # feedback resistor right of the rows: top head on the output bus, bottom head to the gate
     rf_x0 = right + 1500
@@ -814,4 +818,7 @@ def draw():
 
 if __name__ == "__main__":
     draw()
-    layout.write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/core.gds")
+    path = sys.argv[1] if len(sys.argv) > 1 else "build/gds/core.gds"
+    layout.write(path)
+    size = top.dbbox()
+    print(f"core: wrote {path}, {size.width():.2f} by {size.height():.2f} um")
