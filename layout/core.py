@@ -397,40 +397,43 @@ def amplifier(xc):
     a_x0 = ref_x0 - gap - width_of(half_n, LNTA_LENGTH)
     b_x0 = rep_x0 + width_of(REPLICA_N_FINGERS, LNTA_LENGTH) + gap
     lnta_columns = alternate(half_n, "vss", "out")
-    n_a = island(a_x0, 0, LNTA_FINGER, LNTA_LENGTH, lnta_columns, ["gate"] * half_n, "n")
-    n_ref = island(ref_x0, 0, LNTA_FINGER, LNTA_LENGTH, reference, ["nref"] * REFERENCE_N_FINGERS, "n")
-    n_rep = island(rep_x0, 0, LNTA_FINGER, LNTA_LENGTH, replica_n, ["rep"] * REPLICA_N_FINGERS, "n")
-    n_b = island(b_x0, 0, LNTA_FINGER, LNTA_LENGTH, lnta_columns, ["gate"] * half_n, "n")
+    # Gate bars sit on the source side of both rows, so that no drain strip crosses a gate bar.
+    below = ["bottom"] * half_n
+    n_a = island(a_x0, 0, LNTA_FINGER, LNTA_LENGTH, lnta_columns, ["gate"] * half_n, "n", sides=below)
+    n_ref = island(ref_x0, 0, LNTA_FINGER, LNTA_LENGTH, reference, ["nref"] * REFERENCE_N_FINGERS, "n",
+                   sides=["bottom"] * REFERENCE_N_FINGERS)
+    n_rep = island(rep_x0, 0, LNTA_FINGER, LNTA_LENGTH, replica_n, ["rep"] * REPLICA_N_FINGERS, "n",
+                   sides=["bottom"] * REPLICA_N_FINGERS)
+    n_b = island(b_x0, 0, LNTA_FINGER, LNTA_LENGTH, lnta_columns, ["gate"] * half_n, "n", sides=below)
 
-    # pfet row: half, replica, half, gates below
+    # pfet row: half, replica, half, gates above
     replica_p = alternate(REPLICA_P_FINGERS, "vdd", "rep")
-    yp = wn + 3200
+    yp = wn + 2400
     rp_width = width_of(REPLICA_P_FINGERS, LNTA_LENGTH)
     rp_x0 = xc - rp_width // 2 // GRID * GRID
     c_x0 = rp_x0 - gap - width_of(half_p, LNTA_LENGTH)
     d_x0 = rp_x0 + rp_width + gap
     lnta_p_columns = alternate(half_p, "vdd", "out")
-    bottom = ["bottom"] * half_p
-    p_c = island(c_x0, yp, LNTA_FINGER, LNTA_LENGTH, lnta_p_columns, ["pgate"] * half_p, "p", sides=bottom)
-    p_rep = island(rp_x0, yp, LNTA_FINGER, LNTA_LENGTH, replica_p, ["pbias"] * REPLICA_P_FINGERS, "p",
-                   sides=["bottom"] * REPLICA_P_FINGERS)
-    p_d = island(d_x0, yp, LNTA_FINGER, LNTA_LENGTH, lnta_p_columns, ["pgate"] * half_p, "p", sides=bottom)
+    p_c = island(c_x0, yp, LNTA_FINGER, LNTA_LENGTH, lnta_p_columns, ["pgate"] * half_p, "p")
+    p_rep = island(rp_x0, yp, LNTA_FINGER, LNTA_LENGTH, replica_p, ["pbias"] * REPLICA_P_FINGERS, "p")
+    p_d = island(d_x0, yp, LNTA_FINGER, LNTA_LENGTH, lnta_p_columns, ["pgate"] * half_p, "p")
     left, right = min(a_x0, c_x0), max(n_b.x1, p_d.x1)
 
     # substrate tap and vss bus under the nfet row
-    tap_row(left, -1000, right, "p")
-    vss_bus = box("met1", left, -1400, right, -300)
+    tap_y = -1700
+    tap_row(left, tap_y, right, "p")
+    vss_bus = box("met1", left, tap_y - 400, right, tap_y + 900)
     for part in (n_a, n_b):
         for j, name in enumerate(part.columns):
             if name == "vss":
-                part.extend(j, -1000)
+                part.extend(j, tap_y)
     for part in (n_ref, n_rep):
         for j, name in enumerate(part.columns):
             if name == "vss":
-                part.extend(j, -1000)
+                part.extend(j, tap_y)
 
     # N-tap and vdd bus over the pfet row
-    ntap_y = p_c.y1 + 630
+    ntap_y = p_c.y1 + 1100
     tap_row(c_x0, ntap_y, p_d.x1, "n")
     box("nwell", c_x0 - 180, yp - 180, p_d.x1 + 180, ntap_y + 370 + 180)
     vdd_bus = box("met1", left, ntap_y - 200, right, ntap_y + 570)
@@ -440,7 +443,7 @@ def amplifier(xc):
                 part.extend(j, ntap_y)
 
     # output bus between the rows
-    out_low, out_high = wn + 800, yp - 800
+    out_low, out_high = wn + 400, yp - 400
     out_bus = box("met1", left, out_low, right, out_high)
     for part in (n_a, n_b):
         for j, name in enumerate(part.columns):
@@ -454,11 +457,8 @@ def amplifier(xc):
     # gate straps on met3 over the bars
     gate_y = n_a.runs[0]["y"]
     pgate_y = p_c.runs[0]["y"]
-    for part in (n_a, n_b):
-        for j in range(2, len(part.columns) - 1, 2):
-            part.pickup(part.column_x[j], 0, "met3")
-    for part in (p_c, p_d):
-        for j in range(2, len(part.columns) - 1, 2):
+    for part in (n_a, n_b, p_c, p_d):
+        for j in range(1, len(part.columns) - 1, 2):
             part.pickup(part.column_x[j], 0, "met3")
     gate_strap = hline("met3", n_a.gate_x[0], n_b.gate_x[-1] + nm(LNTA_LENGTH), gate_y, 600)
     pgate_strap = hline("met3", p_c.gate_x[0], p_d.gate_x[-1] + nm(LNTA_LENGTH), pgate_y, 600)
@@ -477,11 +477,11 @@ def amplifier(xc):
     for j in p_rep_columns:
         p_rep.via_to(j, strap_y - 300, strap_y + 300)
     hline("met2", p_rep.column_x[p_rep_columns[0]] - 130, p_rep.column_x[p_rep_columns[-1]] + 130, strap_y, 600)
-    pbias_x = p_rep.x1 + 200
+    pbias_x = p_rep.x1 + 350
     x1, y1, x2, y2 = p_rep.runs[0]["li"]
     box("li1", x1, y1, pbias_x + 165, y2)
     p_rep.pickup(pbias_x, 0, "met2")
-    net["bias_top"] = -1600
+    net["bias_top"] = tap_y - 400
     vline("met2", rep_x, net["bias_top"], strap_y + 200, 260)
     vline("met2", nref_x, net["bias_top"], wn, 260)
     vline("met2", pbias_x, net["bias_top"], pgate_y, 260)
@@ -492,7 +492,7 @@ def amplifier(xc):
 
     net.update(left=left, right=right, vss_bus=vss_bus, vdd_bus=vdd_bus, out_bus=out_bus,
                gate_strap=gate_strap, pgate_strap=pgate_strap, gate_y=gate_y, pgate_y=pgate_y,
-               rep_x=rep_x, nref_x=nref_x, pbias_x=pbias_x, top=ntap_y + 570)
+               rep_x=rep_x, nref_x=nref_x, pbias_x=pbias_x, top=ntap_y + 570, tap_y=tap_y)
     return net
 
 
@@ -501,7 +501,7 @@ def bias(x0, amp):
     gap = 1000
 
     # nfets, gates below
-    n_top = -1630
+    n_top = amp["tap_y"] - 630
     columns = pair(TAIL_FINGERS, "vss", "tref", "tail")
     w = nm(TAIL_FINGER)
     n1 = island(x0, n_top - w, TAIL_FINGER, TAIL_LENGTH, columns, ["tref"] * (2 * TAIL_FINGERS), "n",
@@ -514,7 +514,7 @@ def bias(x0, amp):
     n1.tie(n1.columns.index("tref"), 0)
     for j, name in enumerate(n1.columns):
         if name == "vss":
-            n1.extend(j, -1000)
+            n1.extend(j, amp["tap_y"])
     channel_top = min(run["y"] for part in (n1, n2) for run in part.runs) - 160 - 400
 
     # tracks
