@@ -4,7 +4,8 @@ import sys
 
 import klayout.db as db
 
-# Device sizes, um
+# Device sizes, um, as in the schematic
+# LNTA xmn and xmp, replica xnr and xpr, reference xnref: fingers of LNTA_FINGER
 LNTA_FINGER = 4.0
 LNTA_LENGTH = 0.15
 LNTA_N_FINGERS = 28
@@ -13,24 +14,29 @@ REPLICA_N_FINGERS = 1
 REPLICA_P_FINGERS = 2
 REFERENCE_N_FINGERS = 1
 
+# xpa and xpb, each MIRROR_FINGERS fingers
 MIRROR_FINGER = 4.0
 MIRROR_LENGTH = 1.0
 MIRROR_FINGERS = 2
+# xpc
 TAIL_SOURCE_FINGER = 2.0
 TAIL_SOURCE_LENGTH = 1.0
 TAIL_SOURCE_FINGERS = 1
+# xntd and xnt
 TAIL_FINGER = 2.0
 TAIL_LENGTH = 1.0
 TAIL_FINGERS = 1
+# xn1, xn2, xp1 and xp2
 SERVO_FINGER = 4.0
 SERVO_LENGTH = 1.0
 SERVO_FINGERS = 1
 
+# xsp and xsn, in units of two fingers
 SWITCH_FINGER = 5.0
 SWITCH_LENGTH = 0.15
 SWITCH_FINGERS = 8
 
-# MIM capacitors, w by l
+# MIM capacitors, w by l: xc1, xcp, xcsh, xcb, xcc, xclp and xcln
 SERIES_CAP = (70.0, 70.0)
 PGATE_CAP = (32.0, 32.0)
 PAD_CAP = (8.2, 8.2)
@@ -38,7 +44,9 @@ BIAS_CAP = (32.0, 32.0)
 COUPLING_CAP = (45.0, 45.0)
 LO_CAP = (22.0, 22.0)
 
-# res_high_po, w, total l and straight segments
+# res_high_po, w, total l and straight segments: xrf, xrsh, xrbp, xrgp and xrgn, xrlo1, xrlo2
+# The routing expects these segment counts: an odd count ends the resistor at its far end,
+# an even one brings both ends back to the start.
 FEEDBACK_RES = (2.0, 9.0, 1)
 PAD_RES = (5.0, 0.51, 1)
 PGATE_RES = (0.35, 21.0, 3)
@@ -689,7 +697,7 @@ def draw():
     print("core: capacitors, resistors and the switch pair")
 
     # feedback resistor right of the rows: top head on the output bus, bottom head to the gate
-    rf_x0 = right + 1500
+    rf_x0 = max(right, base["right"]) + 1500
     out_bus = amp["out_bus"]
     rf_low, rf_high = resistor(rf_x0, out_bus[1] - nm(FEEDBACK_RES[1]), *FEEDBACK_RES)
     box("met1", right, out_bus[1], rf_high[2], out_bus[3])
