@@ -682,7 +682,8 @@ def draw():
 
     # gate on met4 from the series capacitor over the nfet gate strap
     gate_strap = amp["gate_strap"]
-    gate_met4 = box("met4", c1_top[2], gate_y - 300, right + 3500, gate_y + 300)
+    rf_x0 = max(right, base["right"]) + 1500
+    box("met4", c1_top[2], gate_y - 300, rf_x0 + nm(FEEDBACK_RES[0]), gate_y + 300)
     cuts("via3", gate_strap[0] + 90, gate_y - 300 + 90, gate_strap[2] - 90, gate_y + 300 - 90)
 
     # pfet gate capacitor above the rows, its plate down a met3 spine to the strap and the resistor
@@ -697,7 +698,6 @@ def draw():
     print("core: capacitors, resistors and the switch pair")
 
     # feedback resistor right of the rows: top head on the output bus, bottom head to the gate
-    rf_x0 = max(right, base["right"]) + 1500
     out_bus = amp["out_bus"]
     rf_low, rf_high = resistor(rf_x0, out_bus[1] - nm(FEEDBACK_RES[1]), *FEEDBACK_RES)
     box("met1", right, out_bus[1], rf_high[2], out_bus[3])
