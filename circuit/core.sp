@@ -1,34 +1,47 @@
 * Front-end core
 
-.subckt lnta_bias ib pbias vdd vss
+* LNTA replica, 1/5
+* Four nfet and eight pfet fingers of the LNTA's own 4 um, drawn inside its arrays, so the
+* replica runs at the LNTA's current density and its drain sits at the LNTA's output voltage.
+.subckt lnta_replica rep pbias vdd vss
+xpr rep pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=4.64 pd=34.4 ps=34.4
+xnr rep rep vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=2.32 pd=17.2 ps=17.2
+.ends lnta_replica
 
-* reference mirror
-* lvt 8 um x 1 um at 40 uA: leaves the bias block's sink about 0.7 V at ss_cold
-xpa ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.2 as=1.2 pd=10 ps=10
-xpb nref ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.2 as=1.2 pd=10 ps=10
-* one finger of the LNTA nfet at its finger current, 40 uA
-xnref nref nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.2 as=1.2 pd=8.6 ps=8.6
+.subckt lnta_servo ib rep pbias vdd vss
 
-* LNTA replica, 1/28
-* The LNTA pfet has L = 0.15 um and its drain sits at the nfet's Vgs, not at its own
-* Vsg, so a plain mirror let the current run from 0.3 to 2.4 mA over the corners.
-* The replica copies the LNTA's drain voltage, and the loop below holds its current.
-xpr rep pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.2 as=1.2 pd=10 ps=10
-xnr rep rep vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.2 as=1.2 pd=8.6 ps=8.6
+* reference mirror, 1 to 4, about 48 uA in and 190 uA out at tt
+* lvt at W/L = 8: leaves the bias block's sink about 0.64 V at ss_cold
+xpa ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=2.32 pd=17.2 ps=17.2
+xpb nref ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=16 ad=9.28 as=9.28 pd=68.8 ps=68.8
 
-* servo tail, 10 uA
-xpc tref ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xntd tref tref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xnt tail tref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* reference, four LNTA nfet fingers at the LNTA's current density
+xnref nref nref vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=2.32 pd=17.2 ps=17.2
 
-* replica servo
-* nfet lvt pair: its output reaches within 0.2 V of vdd, where the pfet gate sits at ff_hot
-xn1 fold rep tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
-xn2 pbias nref tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
-xp1 fold fold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
-xp2 pbias fold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
+* servo tail, about 11 uA at tt
+* Half the W/L of xpa at twice its L gives a quarter of its current at 32 um2.
+xpc tref ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xntd tref tref vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=2.32 pd=17.2 ps=17.2
+xnt tail tref vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=2.32 pd=17.2 ps=17.2
+
+* servo pair and mirror load, 30 um2 each
+* lvt pair: the inputs sit at the LNTA's Vgs, about 0.75 V, and the tail needs 0.1 V.
+* lvt load: a plain pfet's Vsg near 1.2 V at ss_cold leaves the pair without drain headroom.
+xn1 fold rep tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=2.5 nf=2 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xn2 pbias nref tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=2.5 nf=2 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xp1 fold fold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=3 nf=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xp2 pbias fold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=3 nf=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
+
 * 2 pF: dominant pole of the loop, and a quiet pfet gate bias
 xcb pbias vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+.ends lnta_servo
+
+* LNTA pfet gate bias
+* The servo holds the replica's drain at the reference's, so the replica draws about
+* 190 uA at tt and the LNTA five times that. The loop is closed at rep.
+.subckt lnta_bias ib pbias vdd vss
+xservo ib rep pbias vdd vss lnta_servo
+xreplica rep pbias vdd vss lnta_replica
 .ends lnta_bias
 
 .subckt core rf if_p if_n lo_p lo_n ib vdd vss

@@ -44,4 +44,9 @@ cw_vgan vga_n vss 40f
 cw_env env vss 20f
 cw_thr thr vss 20f
 cw_vcm vcm vss 80f
+
+* MIM bottom plates on core ports, met3 area and fringe
+cbp_rf rf vss 73f
+cbp_lop lo_p vss 10f
+cbp_lon lo_n vss 10f
 .ends fukuro_rx
