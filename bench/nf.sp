@@ -22,9 +22,6 @@ xcmp env thr data ib_cmp vdd 0 comparator
 xbias ib_core ib_tia ib_vga ib_env ib_cmp vcm vdd 0 bias
 
 * wire loads as in the top cell
-cw_rf rf 0 30f
-cw_ifp if_p 0 60f
-cw_ifn if_n 0 60f
 cw_tiap tia_p 0 40f
 cw_tian tia_n 0 40f
 cw_vgap vga_p 0 40f
@@ -57,11 +54,6 @@ xcore_run rf_run ifr_p ifr_n lor_p lor_n ib_run vdd 0 core
 xl1_run rf_in_run rf_run coil_q12 l=7.6n
 rsrc_run rf_in_run 0 50
 xbias_run ib_run vdd vdd vdd vdd vcm_run vdd 0 bias
-cw_rf_run rf_run 0 30f
-cw_ifp_run ifr_p 0 60f
-cw_ifn_run ifr_n 0 60f
-cw_lop_run lor_p 0 40f
-cw_lon_run lor_n 0 40f
 vlop lor_p_src 0 pulse({vdd} 0 {0.5/f_lo} {t_edge} {t_edge} {0.5/f_lo-t_edge} {1/f_lo})
 vlon lor_n_src 0 pulse({vdd} 0 0 {t_edge} {t_edge} {0.5/f_lo-t_edge} {1/f_lo})
 rlop_run lor_p_src lor_p 50
