@@ -38,7 +38,7 @@ The S11 of every corner (run A) and the decoded burst at tt (run B) are plotted 
 | Port | Direction | Level | Description |
 |---|---|---|---|
 | rf_in | input | 50 ohm | antenna pin, matched through the 7.6 nH coil and the series capacitor |
-| lo_p, lo_n | input | 0 to vdd, 50 % duty | differential LO at 2.438 GHz, AC-coupled onto the switch gates |
+| lo_p, lo_n | input | 0 to vdd, 50 % duty | differential LO at 2.438 GHz, AC-coupled onto the switch gates; both must be high while the LO is stopped |
 | gain1, gain0 | input | CMOS, static | VGA step, 11 is maximum gain (about 20, 14, 8 and 2 dB) |
 | data | output | CMOS | demodulated bits, unclocked |
 | vdd | supply | 1.62 to 1.98 V | |
@@ -83,4 +83,4 @@ A whole-chain decode takes about 24 minutes at one corner (the wall time of each
 
 Conversion gain is the VGA's differential output at the IF over the voltage at a matched 50 ohm antenna pin (half the source EMF), from a -80 dBm transient. S11 comes from nine tones with the LO running, taken as incident and reflected waves by DFT. The noise figure is an estimate, because ngspice has no periodic noise analysis: the LNTA's noise from `.noise` at RF with one switch held, doubled for the image band, plus the IF chain's input-referred noise from `.noise` at 2 MHz, combined through the mixer's 2/pi conversion. Supply current is a transient average with the LO running.
 
-When the LO starts, the mixer's switching steps the TIA output, and `data` reads 1 for about 0.7 us (see the plot). Allow 1.5 us after enabling the LO before a burst is expected; the decode benches start the burst 1.5 us after the LO for this reason.
+While the LO is stopped, both lo_p and lo_n must be held high. The switch gates are AC-coupled, so a stopped LO with one phase high and the other low charges the two couplings to opposite levels, and the start of the LO then unbalances the switches for about 0.1 us and sends a false one to `data`. With both phases high the start is common mode, `data` stays low, and a burst can follow 0.2 us after the LO starts. The decode benches start the burst then, and count any one before the burst as an error.
