@@ -1,24 +1,28 @@
 TIA loop gain by Tian's method
 .include ../circuit/opamp.sp
+.include ../circuit/tia_opamp.sp
 .include ../circuit/tia.sp
 .include ../circuit/vga.sp
+.include ../circuit/bias.sp
 
 * supplies and references
 vsupply vdd 0 {vdd}
-vreference vcm 0 {0.37*vdd}
-ibiastia ib 0 10u
-ibiasvga ibvga 0 10u
+xbias ibcore ib ibvga ibenvelope ibcomparator vcm vdd 0 bias
+vcore ibcore vdd 0
+venvelope ibenvelope vdd 0
+vcomparator ibcomparator vdd 0
+cwire vcm 0 80f
 vgain1 gain1 0 {vdd}
 vgain0 gain0 0 {vdd}
 
 * mixer source, switch and AC-coupled LNTA output
 rmixerp inp mixerp 1.1k
-cmixerp mixerp vcm 2p
+cmixerp mixerp 0 2p
 rmixern inn mixern 1.1k
-cmixern mixern vcm 2p
+cmixern mixern 0 2p
 
 * TIA opened at the op-amp outputs
-xstages inp inn drivep driven loadp loadn vcm ib vdd 0 opamp_stages
+xstages inp inn drivep driven loadp loadn vcm ib vdd 0 tia_opamp_stages
 xfeedback inp inn loadp loadn 0 tia_feedback
 vprobep loadp drivep dc 0 ac 1
 vproben loadn driven dc 0 ac 1
@@ -27,8 +31,8 @@ iproben 0 driven dc 0 ac 0
 
 * VGA at maximum gain and the detector input
 xvga loadp loadn outp outn gain1 gain0 vcm ibvga vdd 0 vga
-cdetectorp outp vcm 1p
-cdetectorn outn vcm 1p
+cdetectorp outp 0 1p
+cdetectorn outn 0 1p
 
 .control
 set num_threads=1

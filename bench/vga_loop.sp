@@ -1,21 +1,25 @@
 VGA loop gain by Tian's method at every gain step
 .include ../circuit/opamp.sp
+.include ../circuit/tia_opamp.sp
 .include ../circuit/tia.sp
 .include ../circuit/vga.sp
+.include ../circuit/bias.sp
 
 * supplies and references
 vsupply vdd 0 {vdd}
-vreference vcm 0 {0.37*vdd}
-ibiastia ibtia 0 10u
-ibiasvga ib 0 10u
+xbias ibcore ibtia ib ibenvelope ibcomparator vcm vdd 0 bias
+vcore ibcore vdd 0
+venvelope ibenvelope vdd 0
+vcomparator ibcomparator vdd 0
+cwire vcm 0 80f
 vgain1 gain1 0 {vdd}
 vgain0 gain0 0 {vdd}
 
 * TIA with the mixer source
 rmixerp mixerinp mixerp 1.1k
-cmixerp mixerp vcm 2p
+cmixerp mixerp 0 2p
 rmixern mixerinn mixern 1.1k
-cmixern mixern vcm 2p
+cmixern mixern 0 2p
 xtia mixerinp mixerinn tiap tian vcm ibtia vdd 0 tia
 
 * VGA opened at the op-amp outputs
@@ -27,8 +31,8 @@ iprobep 0 drivep dc 0 ac 0
 iproben 0 driven dc 0 ac 0
 
 * detector input
-cdetectorp loadp vcm 1p
-cdetectorn loadn vcm 1p
+cdetectorp loadp 0 1p
+cdetectorn loadn 0 1p
 
 .control
 set num_threads=1

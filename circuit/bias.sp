@@ -23,7 +23,7 @@ xns pg kick ng1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=
 * block currents
 * 5 uA a finger, 40 uA to the core
 xo_core ib_core ng1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.9 as=2.9 pd=22 ps=22
-xo_tia ib_tia ng1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.87 as=0.87 pd=6.9 ps=6.9
+xo_tia ib_tia ng1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=3 ad=1.16 as=1.16 pd=9.2 ps=9.2
 xo_vga ib_vga ng1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.87 as=0.87 pd=6.9 ps=6.9
 xo_env ib_env ng1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.87 as=0.87 pd=6.9 ps=6.9
 xo_cmp ib_cmp ng1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.87 as=0.87 pd=6.9 ps=6.9

@@ -6,6 +6,7 @@
 .include core.sp
 .include bias.sp
 .include opamp.sp
+.include tia_opamp.sp
 .include tia.sp
 .include vga.sp
 .include envelope.sp

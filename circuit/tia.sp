@@ -12,6 +12,6 @@ xshunt inp inn sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 .ends tia_feedback
 
 .subckt tia inp inn outp outn vcm ib vdd vss
-xamplifier inp inn outp outn vcm ib vdd vss opamp
+xamplifier inp inn outp outn vcm ib vdd vss tia_opamp
 xfeedback inp inn outp outn vss tia_feedback
 .ends tia
