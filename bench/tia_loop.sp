@@ -6,6 +6,7 @@ TIA loop gain by Tian's method
 .include ../circuit/bias.sp
 
 * supplies and references
+* The bias block feeds the op-amps, so each runs at its corner's current.
 vsupply vdd 0 {vdd}
 xbias ibcore ib ibvga ibenvelope ibcomparator vcm vdd 0 bias
 vcore ibcore vdd 0
@@ -16,6 +17,7 @@ vgain1 gain1 0 {vdd}
 vgain0 gain0 0 {vdd}
 
 * mixer source, switch and AC-coupled LNTA output
+* The capacitors return to ground, because vcm is a divider node and no AC ground.
 rmixerp inp mixerp 1.1k
 cmixerp mixerp 0 2p
 rmixern inn mixern 1.1k

@@ -6,6 +6,7 @@ VGA loop gain by Tian's method at every gain step
 .include ../circuit/bias.sp
 
 * supplies and references
+* The bias block feeds the op-amps, so each runs at its corner's current.
 vsupply vdd 0 {vdd}
 xbias ibcore ibtia ib ibenvelope ibcomparator vcm vdd 0 bias
 vcore ibcore vdd 0
