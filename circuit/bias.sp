@@ -3,14 +3,14 @@
 .subckt bias ib_core ib_tia ib_vga ib_env ib_cmp vcm vdd vss
 
 * pfet mirror
-* lvt 24 um x 1 um: Vsg low enough for the nfet pair at 1.62 V, -40 C
-xp1 ng1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=6 ad=3.5 as=3.5 pd=28 ps=28
-xp2 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=6 ad=3.5 as=3.5 pd=28 ps=28
+* lvt 48 um x 2 um: Vsg low enough for the nfet pair at 1.62 V, -40 C, and 96 um^2 for matching
+xp1 ng1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=6 ad=7.0 as=7.0 pd=52 ps=52
+xp2 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=6 ad=7.0 as=7.0 pd=52 ps=52
 
 * beta multiplier
-* finger 2 um x 2 um at 5 uA, K = 4 on the resistor side
-xn1 ng1 ng1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.87 as=0.87 pd=6.9 ps=6.9
-xn2 pg ng1 ns vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.9 as=2.9 pd=22 ps=22
+* finger 4 um x 4 um at 5 uA, K = 4 on the resistor side, 32 um^2 for the diode
+xn1 ng1 ng1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xn2 pg ng1 ns vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=8 ad=5.8 as=5.8 pd=40 ps=40
 * res_high_po, so gm follows the feedback resistors of the signal path
 xrs ns vss vss sky130_fd_pr__res_high_po w=1 l=35
 
@@ -21,12 +21,12 @@ xnk kick ng1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=8
 xns pg kick ng1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * block currents
-* 5 uA a finger, 40 uA to the core
-xo_core ib_core ng1 vss vss sky130_fd_pr__nfet_01v8 w=22 l=2 nf=11 ad=4.0 as=4.0 pd=30 ps=30
-xo_tia ib_tia ng1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.87 as=0.87 pd=6.9 ps=6.9
-xo_vga ib_vga ng1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.87 as=0.87 pd=6.9 ps=6.9
-xo_env ib_env ng1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.87 as=0.87 pd=6.9 ps=6.9
-xo_cmp ib_cmp ng1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.87 as=0.87 pd=6.9 ps=6.9
+* 5 uA a finger: 55 uA to the core, 15 uA to the TIA, 10 uA to each other block
+xo_core ib_core ng1 vss vss sky130_fd_pr__nfet_01v8 w=44 l=4 nf=11 ad=8.0 as=8.0 pd=56 ps=56
+xo_tia ib_tia ng1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=3 ad=2.3 as=2.3 pd=17 ps=17
+xo_vga ib_vga ng1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xo_env ib_env ng1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xo_cmp ib_cmp ng1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.74 as=1.74 pd=12.6 ps=12.6
 
 * common-mode reference, 0.37 vdd
 xrtop vdd vcm vss sky130_fd_pr__res_high_po w=0.5 l=170
