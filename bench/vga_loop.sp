@@ -80,6 +80,11 @@ foreach bit1 1 0
     * find the first unity crossing
     let magnitude = db(loop)
     let phasedeg = 180/pi*cph(loop)
+    * Refer the phase to its low-frequency value. A loop that starts at an odd number
+    * of half turns is positive feedback, and its margin is its lag from there, never positive.
+    let halfturns = nint(phasedeg[0] / 180)
+    let regenerative = halfturns - 2 * floor(halfturns / 2)
+    let phasedeg = phasedeg - 180 * halfturns - 180 * regenerative
     let k = 1
     let found = 0
     while k lt length(magnitude)
@@ -88,6 +93,11 @@ foreach bit1 1 0
           if magnitude[k-1] ge 0
             let fraction = magnitude[k-1]/(magnitude[k-1]-magnitude[k])
             let margin = 180+phasedeg[k-1]+fraction*(phasedeg[k]-phasedeg[k-1])
+            * A phase that leads its low-frequency value at the crossing comes from an
+            * unstable inner loop, so the margin is wrapped to a negative one.
+            if margin gt 180
+              let margin = margin - 360
+            end
             let crossing = real(frequency[k-1])*(real(frequency[k])/real(frequency[k-1]))^fraction
             let found = 1
           end
