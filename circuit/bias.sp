@@ -11,7 +11,8 @@ xp2 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=6 ad=7.0 as=7.0 pd=52 
 * finger 4 um x 4 um at 5 uA, K = 4 on the resistor side, 32 um^2 for the diode
 xn1 ng1 ng1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.74 as=1.74 pd=12.6 ps=12.6
 xn2 pg ng1 ns vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=8 ad=5.8 as=5.8 pd=40 ps=40
-* res_high_po, so gm follows the feedback resistors of the signal path; 31 um sets 5 uA a finger
+* res_high_po, so gm follows the feedback resistors of the signal path
+* 31 um long for 5 uA a finger
 xrs ns vss vss sky130_fd_pr__res_high_po w=1 l=31
 
 * start-up
