@@ -13,7 +13,7 @@ RUNS := runs
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: test typical corners mc decode8 crossings detector signoff gds layout
+.PHONY: test typical corners mc decode8 crossings detector signoff gds extracted layout
 
 test:
 	python3 -m pytest -q tests
@@ -49,10 +49,14 @@ gds:
 	@mkdir -p build/gds
 	python3 layout/core.py build/gds/core.gds
 
-layout: gds
+extracted: gds
+	@echo "== extraction of the core, fingers merged"
+	signoff extract signoff/core.toml -D merged=
+	python3 layout/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice
+
+layout: extracted
 	@echo "== DRC, LVS and extraction of the core"
 	signoff run signoff/core.toml --only drc,lvs,pex -j 1
-	signoff extract signoff/core.toml
 	@echo "== layout picture"
 	klayout -zz -r doc/plots/core_layout.py
 	@echo "== extracted core at tt: s11 and frontend"

@@ -8,47 +8,63 @@ import klayout.db as db
 # LNTA xmn and xmp, replica xnr and xpr, reference xnref: fingers of LNTA_FINGER
 LNTA_FINGER = 4.0
 LNTA_LENGTH = 0.15
-LNTA_N_FINGERS = 28
-LNTA_P_FINGERS = 56
-REPLICA_N_FINGERS = 1
-REPLICA_P_FINGERS = 2
-REFERENCE_N_FINGERS = 1
+LNTA_N_FINGERS = 20
+LNTA_P_FINGERS = 40
+REPLICA_N_FINGERS = 4
+REPLICA_P_FINGERS = 8
+REFERENCE_N_FINGERS = 4
 
-# xpa and xpb, each MIRROR_FINGERS fingers
+# xpa and xpb, lvt
 MIRROR_FINGER = 4.0
-MIRROR_LENGTH = 1.0
-MIRROR_FINGERS = 2
-# xpc
-TAIL_SOURCE_FINGER = 2.0
-TAIL_SOURCE_LENGTH = 1.0
-TAIL_SOURCE_FINGERS = 1
-# xntd and xnt
-TAIL_FINGER = 2.0
-TAIL_LENGTH = 1.0
-TAIL_FINGERS = 1
-# xn1, xn2, xp1 and xp2
-SERVO_FINGER = 4.0
-SERVO_LENGTH = 1.0
-SERVO_FINGERS = 1
+MIRROR_LENGTH = 2.0
+MIRROR_IN_FINGERS = 4
+MIRROR_OUT_FINGERS = 16
+# xpc, lvt
+TAIL_SOURCE_FINGER = 4.0
+TAIL_SOURCE_LENGTH = 4.0
+TAIL_SOURCE_FINGERS = 2
+# xntd and xnt, each
+TAIL_FINGER = 4.0
+TAIL_LENGTH = 2.0
+TAIL_FINGERS = 4
+# xn1 and xn2, each, lvt
+PAIR_FINGER = 6.0
+PAIR_LENGTH = 2.5
+PAIR_FINGERS = 2
+# xp1 and xp2, each, lvt
+LOAD_FINGER = 5.0
+LOAD_LENGTH = 3.0
+LOAD_FINGERS = 2
+
+# Finger orders
+# Units of two fingers around a drain, A the diode and B its copy. The mirror is drawn in two
+# rows of MIRROR_ORDER, one above the other.
+TAIL_ORDER = "ABBA"
+MIRROR_ORDER = "BBABB"
+# Single fingers with the drains outside: A is xn1 or xp1, B is xn2 or xp2.
+PAIR_ORDER = "ABBA"
 
 # xsp and xsn, in units of two fingers
 SWITCH_FINGER = 5.0
 SWITCH_LENGTH = 0.15
 SWITCH_FINGERS = 8
 
-# MIM capacitors, w by l: xc1, xcp, xcsh, xcb, xcc, xclp and xcln
+# MIM capacitors, w by l: xc1, xcp, xcsh, xcg, xco, xcb, xcc, xclp and xcln
 SERIES_CAP = (70.0, 70.0)
 PGATE_CAP = (32.0, 32.0)
 PAD_CAP = (8.2, 8.2)
+GATE_CAP = (5.25, 5.25)
+OUTPUT_CAP = (3.0, 3.0)
 BIAS_CAP = (32.0, 32.0)
 COUPLING_CAP = (45.0, 45.0)
 LO_CAP = (22.0, 22.0)
 
-# res_high_po, w, total l and straight segments: xrf, xrsh, xrbp, xrgp and xrgn, xrlo1, xrlo2
+# res_high_po, w, total l and straight segments: xrf, xrsh, xro, xrbp, xrgp and xrgn, xrlo1, xrlo2
 # The routing expects these segment counts: an odd count ends the resistor at its far end,
 # an even one brings both ends back to the start.
 FEEDBACK_RES = (2.0, 9.0, 1)
 PAD_RES = (5.0, 0.51, 1)
+OUTPUT_RES = (1.0, 3.0, 1)
 PGATE_RES = (0.35, 21.0, 3)
 LO_GATE_RES = (0.35, 21.0, 2)
 LO_TOP_RES = (0.5, 120.0, 8)
@@ -133,23 +149,36 @@ def pad(x, y, low, high, width=400, height=400):
 
 # Transistors
 
-def alternate(fingers, source, drain, ends_with_source=True):
-    """The contact columns of one device, source at the far end when asked."""
-    columns = [source if (fingers - i) % 2 == 0 else drain for i in range(fingers + 1)]
-    return columns if ends_with_source else columns[::-1]
+def interleave(pattern, drain, source, start_with_source=True):
+    """Contact columns for fingers in the order of pattern, each drain column shared by the fingers beside it."""
+    columns = []
+    for i in range(len(pattern) + 1):
+        if (i % 2 == 0) == start_with_source:
+            columns.append(source)
+            continue
+        names = {drain[pattern[k]] for k in (i - 1, i) if 0 <= k < len(pattern)}
+        if len(names) != 1:
+            raise ValueError(f"the fingers beside column {i} of {pattern} have different drains")
+        columns.append(names.pop())
+    return columns
 
 
-def pair(fingers, shared, first, second):
-    """Two devices sharing the middle column: first, shared, second."""
-    return alternate(fingers, shared, first) + alternate(fingers, shared, second, ends_with_source=False)[1:]
+def doubled(order):
+    """The finger pattern of units of two fingers."""
+    return "".join(unit * 2 for unit in order)
+
+
+def check_order(order, fingers_a, fingers_b, size=2):
+    if order.count("A") * size != fingers_a or order.count("B") * size != fingers_b:
+        raise ValueError(f"finger order {order} does not hold {fingers_a} and {fingers_b} fingers")
 
 
 class Island:
     """One diffusion with gates across it. Bars join runs of gates above ("top") or below ("bottom")."""
 
-    def __init__(self, x0, y0, width, length, columns, gates, kind, lvt=False, sides=None):
+    def __init__(self, x0, y0, width, length, columns, gates, kind, lvt=False, sides=None, bare=()):
         self.x0, self.y0, self.w, self.l = x0, y0, nm(width), nm(length)
-        self.columns, self.gates, self.kind = columns, gates, kind
+        self.columns, self.gates, self.kind, self.bare = columns, gates, kind, set(bare)
         self.sides = sides or ["top"] * len(gates)
         count = len(gates)
         self.gate_x = [x0 + 290 + i * (self.l + 280) for i in range(count)]
@@ -185,7 +214,7 @@ class Island:
         # source and drain contacts
         self.strip = {}
         for j, x in enumerate(self.column_x):
-            self.strip[j] = self.contacts(x)
+            self.strip[j] = self.contacts(x, j in self.bare)
 
     def bar(self, first, last):
         side = self.sides[first]
@@ -213,9 +242,10 @@ class Island:
             box("licon", x - 85, yc - 85, x + 85, yc + 85)
         box("npc", centres[0] - 185, yc - 185, centres[-1] + 185, yc + 185)
         strap = box("li1", centres[0] - 165, yc - 85, centres[-1] + 165, yc + 85)
-        return {"net": self.gates[first], "side": side, "centres": centres, "li": strap, "y": yc}
+        return {"net": self.gates[first], "side": side, "centres": centres, "li": strap, "y": yc,
+                "first": first, "last": last}
 
-    def contacts(self, x):
+    def contacts(self, x, bare=False):
         region_low, region_high = self.y0 + 100, self.y1 - 100
         count = (region_high - region_low + 170) // 340
         first = region_low + snap((region_high - region_low - (count * 340 - 170)) // 2)
@@ -223,6 +253,8 @@ class Island:
             box("licon", x - 85, first + k * 340, x + 85, first + k * 340 + 170)
         li_low, li_high = first - 80, first + count * 340 - 170 + 80
         box("li1", x - 85, li_low, x + 85, li_high)
+        if bare:
+            return (li_low, li_high)
         count = (li_high - li_low + 190) // 360
         first = li_low + snap((li_high - li_low - (count * 360 - 190)) // 2)
         for k in range(count):
@@ -236,6 +268,16 @@ class Island:
         x = self.column_x[column]
         low, high = self.strip[column]
         box("met1", x - 130, min(low, y), x + 130, max(high, y))
+
+    def reach(self, column, y):
+        """Carries a bare column's li1 out to y, with two mcons just short of y for the metal there."""
+        x = self.column_x[column]
+        low, high = self.strip[column]
+        step = 1 if y > high else -1
+        box("li1", x - 85, min(low, y), x + 85, max(high, y))
+        for k in range(2):
+            near = y - step * (80 + k * 360)
+            box("mcon", x - 85, near, x + 85, near - step * 170)
 
     def tie(self, column, run):
         """Joins a column to a gate bar, for a diode or a shorted dummy."""
@@ -376,8 +418,8 @@ def width_of(fingers, length):
     return 580 + fingers * nm(length) + (fingers - 1) * 280
 
 
-def island(x0, y0, finger, length, columns, gates, kind, lvt=False, sides=None):
-    return Island(x0, y0, finger, length, columns, gates, kind, lvt, sides)
+def island(x0, y0, finger, length, columns, gates, kind, lvt=False, sides=None, bare=()):
+    return Island(x0, y0, finger, length, columns, gates, kind, lvt, sides, bare)
 
 
 def hline(layer, x1, x2, y, width):
@@ -389,56 +431,53 @@ def vline(layer, x, y1, y2, width):
 
 
 def amplifier(xc):
-    """The LNTA rows with the replica and reference in the middle. Returns the nets' reach points."""
+    """The LNTA rows with the reference and the replica inside them."""
     net = {}
-    half_n, half_p = LNTA_N_FINGERS // 2, LNTA_P_FINGERS // 2
     wn = nm(LNTA_FINGER)
-    gap = 700
+    pitch = nm(LNTA_LENGTH) + 280
 
-    # nfet row: half, reference, replica, half
-    replica_n = alternate(REPLICA_N_FINGERS, "vss", "rep")
-    reference = alternate(REFERENCE_N_FINGERS, "vss", "nref")
-    rep_column = replica_n.index("rep")
-    rep_x0 = xc - 150 - rep_column * (nm(LNTA_LENGTH) + 280)
-    ref_x1 = rep_x0 - gap
-    ref_x0 = ref_x1 - width_of(REFERENCE_N_FINGERS, LNTA_LENGTH)
-    a_x0 = ref_x0 - gap - width_of(half_n, LNTA_LENGTH)
-    b_x0 = rep_x0 + width_of(REPLICA_N_FINGERS, LNTA_LENGTH) + gap
-    lnta_columns = alternate(half_n, "vss", "out")
-    # Gate bars sit on the source side of both rows, so that no drain strip crosses a gate bar.
-    below = ["bottom"] * half_n
-    n_a = island(a_x0, 0, LNTA_FINGER, LNTA_LENGTH, lnta_columns, ["gate"] * half_n, "n", sides=below)
-    n_ref = island(ref_x0, 0, LNTA_FINGER, LNTA_LENGTH, reference, ["nref"] * REFERENCE_N_FINGERS, "n",
-                   sides=["bottom"] * REFERENCE_N_FINGERS)
-    n_rep = island(rep_x0, 0, LNTA_FINGER, LNTA_LENGTH, replica_n, ["rep"] * REPLICA_N_FINGERS, "n",
-                   sides=["bottom"] * REPLICA_N_FINGERS)
-    n_b = island(b_x0, 0, LNTA_FINGER, LNTA_LENGTH, lnta_columns, ["gate"] * half_n, "n", sides=below)
+    # nfet row on one diffusion: half, reference and replica in ABBA, half
+    half_n = LNTA_N_FINGERS // 2
+    ref_units = REFERENCE_N_FINGERS // 2
+    order = "R" * (ref_units // 2) + "P" * (REPLICA_N_FINGERS // 2) + "R" * (ref_units - ref_units // 2)
+    pattern = "G" * half_n + doubled(order) + "G" * half_n
+    columns = interleave(pattern, {"G": "out", "R": "nref", "P": "rep"}, "vss")
+    gates = [{"G": "gate", "R": "nref", "P": "rep"}[name] for name in pattern]
+    middle = len(pattern) // 2
+    if columns[middle] != "vss":
+        raise ValueError("the nfet row has no source column in its middle")
+    n_x0 = xc - 150 - middle * pitch
+    # Drains on li1 only: a met1 strip beside each source strip would load out with their side coupling.
+    drains = [j for j, name in enumerate(columns) if name == "out"]
+    n_row = island(n_x0, 0, LNTA_FINGER, LNTA_LENGTH, columns, gates, "n", sides=["bottom"] * len(gates),
+                   bare=drains)
 
     # pfet row: half, replica, half, gates above
-    replica_p = alternate(REPLICA_P_FINGERS, "vdd", "rep")
+    half_p = LNTA_P_FINGERS // 2
     yp = wn + 2400
     rp_width = width_of(REPLICA_P_FINGERS, LNTA_LENGTH)
     rp_x0 = xc - rp_width // 2 // GRID * GRID
+    # pbias leaves the replica bar through the gap on its right, down over a source column of the nfet row.
+    pbias_column = next(j for j in range(middle, len(columns), 2) if n_row.column_x[j] >= rp_x0 + rp_width + 600)
+    pbias_x = n_row.column_x[pbias_column]
+    gap = pbias_x + 300 - (rp_x0 + rp_width)
     c_x0 = rp_x0 - gap - width_of(half_p, LNTA_LENGTH)
     d_x0 = rp_x0 + rp_width + gap
-    lnta_p_columns = alternate(half_p, "vdd", "out")
-    p_c = island(c_x0, yp, LNTA_FINGER, LNTA_LENGTH, lnta_p_columns, ["pgate"] * half_p, "p")
-    p_rep = island(rp_x0, yp, LNTA_FINGER, LNTA_LENGTH, replica_p, ["pbias"] * REPLICA_P_FINGERS, "p")
-    p_d = island(d_x0, yp, LNTA_FINGER, LNTA_LENGTH, lnta_p_columns, ["pgate"] * half_p, "p")
-    left, right = min(a_x0, c_x0), max(n_b.x1, p_d.x1)
+    half_columns = interleave("G" * half_p, {"G": "out"}, "vdd")
+    half_drains = [j for j, name in enumerate(half_columns) if name == "out"]
+    replica = interleave("P" * REPLICA_P_FINGERS, {"P": "rep"}, "vdd")
+    p_c = island(c_x0, yp, LNTA_FINGER, LNTA_LENGTH, half_columns, ["pgate"] * half_p, "p", bare=half_drains)
+    p_rep = island(rp_x0, yp, LNTA_FINGER, LNTA_LENGTH, replica, ["pbias"] * REPLICA_P_FINGERS, "p")
+    p_d = island(d_x0, yp, LNTA_FINGER, LNTA_LENGTH, half_columns, ["pgate"] * half_p, "p", bare=half_drains)
+    left, right = min(n_row.x0, c_x0), max(n_row.x1, p_d.x1)
 
     # substrate tap and vss bus under the nfet row
     tap_y = -1700
     tap_row(left, tap_y, right, "p")
     vss_bus = box("met1", left, tap_y - 400, right, tap_y + 900)
-    for part in (n_a, n_b):
-        for j, name in enumerate(part.columns):
-            if name == "vss":
-                part.extend(j, tap_y)
-    for part in (n_ref, n_rep):
-        for j, name in enumerate(part.columns):
-            if name == "vss":
-                part.extend(j, tap_y)
+    for j, name in enumerate(n_row.columns):
+        if name == "vss":
+            n_row.extend(j, tap_y)
 
     # N-tap and vdd bus over the pfet row
     ntap_y = p_c.y1 + 1100
@@ -453,157 +492,223 @@ def amplifier(xc):
     # output bus between the rows
     out_low, out_high = wn + 400, yp - 400
     out_bus = box("met1", left, out_low, right, out_high)
-    for part in (n_a, n_b):
-        for j, name in enumerate(part.columns):
-            if name == "out":
-                part.extend(j, out_low + 200)
+    for j in drains:
+        n_row.reach(j, out_low + 700)
     for part in (p_c, p_d):
-        for j, name in enumerate(part.columns):
-            if name == "out":
-                part.extend(j, out_high - 200)
+        for j in half_drains:
+            part.reach(j, out_high - 700)
 
     # gate straps on met3 over the bars
-    gate_y = n_a.runs[0]["y"]
+    gate_y = n_row.runs[0]["y"]
     pgate_y = p_c.runs[0]["y"]
-    for part in (n_a, n_b, p_c, p_d):
-        for j in range(1, len(part.columns) - 1, 2):
+    for j in drains:
+        n_row.pickup(n_row.column_x[j], 0, "met3")
+    for part in (p_c, p_d):
+        for j in half_drains:
             part.pickup(part.column_x[j], 0, "met3")
-    gate_strap = hline("met3", n_a.gate_x[0], n_b.gate_x[-1] + nm(LNTA_LENGTH), gate_y, 600)
+    gate_strap = hline("met3", n_row.gate_x[0], n_row.gate_x[-1] + nm(LNTA_LENGTH), gate_y, 600)
     pgate_strap = hline("met3", p_c.gate_x[0], p_d.gate_x[-1] + nm(LNTA_LENGTH), pgate_y, 600)
 
-    # replica and reference: diodes, and lines down on met2
-    n_rep.tie(rep_column, 0)
-    ref_column = reference.index("nref")
-    n_ref.tie(ref_column, 0)
-    n_rep.via_to(rep_column, 0, wn)
-    n_ref.via_to(ref_column, 0, wn)
-    rep_x = n_rep.column_x[rep_column]
-    nref_x = n_ref.column_x[ref_column]
-
-    p_rep_columns = [j for j, name in enumerate(replica_p) if name == "rep"]
+    # reference and replica nfets: diodes, and lines down on met2
+    net["bias_top"] = tap_y - 400
     strap_y = yp + wn // 2
-    for j in p_rep_columns:
+    lines = []
+    for k, run in enumerate(n_row.runs):
+        if run["net"] not in ("nref", "rep"):
+            continue
+        for j in range(run["first"] + 1, run["last"] + 1):
+            if n_row.columns[j] == run["net"]:
+                n_row.tie(j, k)
+                n_row.via_to(j, 0, wn)
+                x = n_row.column_x[j]
+                vline("met2", x, net["bias_top"], strap_y + 200 if run["net"] == "rep" else wn, 260)
+                lines.append((run["net"], x))
+
+    # replica pfet drains join on met2 over the rep lines
+    rep_columns = [j for j, name in enumerate(replica) if name == "rep"]
+    for j in rep_columns:
         p_rep.via_to(j, strap_y - 300, strap_y + 300)
-    hline("met2", p_rep.column_x[p_rep_columns[0]] - 130, p_rep.column_x[p_rep_columns[-1]] + 130, strap_y, 600)
-    pbias_x = p_rep.x1 + 350
+    hline("met2", p_rep.column_x[rep_columns[0]] - 130, p_rep.column_x[rep_columns[-1]] + 130, strap_y, 600)
+
+    # replica gate bar out to pbias
     x1, y1, x2, y2 = p_rep.runs[0]["li"]
     box("li1", x1, y1, pbias_x + 165, y2)
     p_rep.pickup(pbias_x, 0, "met2")
-    net["bias_top"] = tap_y - 400
-    vline("met2", rep_x, net["bias_top"], strap_y + 200, 260)
-    vline("met2", nref_x, net["bias_top"], wn, 260)
-    vline("met2", pbias_x, net["bias_top"], pgate_y, 260)
+    # 150 nm wide, to pass between the gate pickups of the nfet drain columns beside it
+    vline("met2", pbias_x, net["bias_top"], pgate_y, 150)
+    lines.append(("pbias", pbias_x))
 
-    # output on met2 right of the replica lines
+    # output on met2 right of the bias lines
     out_met2 = box("met2", pbias_x + 600, out_low, right, out_high)
     cuts("via", out_met2[0] + 85, out_low + 85, right - 85, out_high - 85)
 
     net.update(left=left, right=right, vss_bus=vss_bus, vdd_bus=vdd_bus, out_bus=out_bus,
                gate_strap=gate_strap, pgate_strap=pgate_strap, gate_y=gate_y, pgate_y=pgate_y,
-               rep_x=rep_x, nref_x=nref_x, pbias_x=pbias_x, top=ntap_y + 570, tap_y=tap_y)
+               lines=lines, top=ntap_y + 570, tap_y=tap_y)
     return net
 
 
-def bias(x0, amp):
-    """Mirror, servo and tail below the LNTA: nfets under the shared vss bus, a met2 channel, pfets."""
+def bias(right, amp):
+    """Servo, tail and mirror below the LNTA, right-aligned at right: nfets under the shared vss bus,
+    a met2 channel, and two pfet rows about an N-tap."""
     gap = 1000
+    check_order(TAIL_ORDER, TAIL_FINGERS, TAIL_FINGERS)
+    check_order(MIRROR_ORDER * 2, MIRROR_IN_FINGERS, MIRROR_OUT_FINGERS)
+    check_order(PAIR_ORDER, PAIR_FINGERS, PAIR_FINGERS, size=1)
+    check_order(PAIR_ORDER, LOAD_FINGERS, LOAD_FINGERS, size=1)
 
-    # nfets, gates below
-    n_top = amp["tap_y"] - 630
-    columns = pair(TAIL_FINGERS, "vss", "tref", "tail")
-    w = nm(TAIL_FINGER)
-    n1 = island(x0, n_top - w, TAIL_FINGER, TAIL_LENGTH, columns, ["tref"] * (2 * TAIL_FINGERS), "n",
-                sides=["bottom"] * (2 * TAIL_FINGERS))
-    columns = pair(SERVO_FINGERS, "tail", "fold", "pbias")
-    w = nm(SERVO_FINGER)
-    n2 = island(n1.x1 + gap, n_top - w, SERVO_FINGER, SERVO_LENGTH, columns,
-                ["rep"] * SERVO_FINGERS + ["nref"] * SERVO_FINGERS, "n", lvt=True,
-                sides=["bottom"] * (2 * SERVO_FINGERS))
-    n1.tie(n1.columns.index("tref"), 0)
-    for j, name in enumerate(n1.columns):
+    # nfet row, gates below and bottoms aligned: tail mirror, servo pair
+    n_bottom = amp["tap_y"] - 630 - max(nm(TAIL_FINGER), nm(PAIR_FINGER))
+    columns = interleave(PAIR_ORDER, {"A": "fold", "B": "pbias"}, "tail", start_with_source=False)
+    gates = [{"A": "rep", "B": "nref"}[name] for name in PAIR_ORDER]
+    x0 = right - width_of(len(PAIR_ORDER), PAIR_LENGTH)
+    servo = island(x0, n_bottom, PAIR_FINGER, PAIR_LENGTH, columns, gates, "n", lvt=True,
+                   sides=["bottom"] * len(gates))
+    pattern = doubled(TAIL_ORDER)
+    columns = interleave(pattern, {"A": "tref", "B": "tail"}, "vss")
+    x0 = servo.x0 - gap - width_of(len(pattern), TAIL_LENGTH)
+    tail = island(x0, n_bottom, TAIL_FINGER, TAIL_LENGTH, columns, ["tref"] * len(pattern), "n",
+                  sides=["bottom"] * len(pattern))
+    for j, name in enumerate(tail.columns):
+        if name == "tref":
+            tail.tie(j, 0)
         if name == "vss":
-            n1.extend(j, amp["tap_y"])
-    channel_top = min(run["y"] for part in (n1, n2) for run in part.runs) - 160 - 400
+            tail.extend(j, amp["tap_y"])
+    if tail.x0 < amp["left"]:
+        tap_row(tail.x0, amp["tap_y"], amp["left"], "p")
+    channel_top = min(run["y"] for part in (tail, servo) for run in part.runs) - 160 - 400
 
-    # tracks
-    names = ["rep", "nref", "fold", "tail", "pbias", "tref", "ib"]
+    # tracks, the LNTA's nets on top and most of the lower pfet row's at the bottom
+    names = ["rep", "nref", "pbias", "fold", "tail", "tref", "ib"]
     track = {name: channel_top - 600 - k * 800 for k, name in enumerate(names)}
     reach = {name: [] for name in names}
+    # Vertical lines in the channel, checked at the end for neighbours of other nets
+    verticals = []
+
+    def claim(layer, x, y1, y2, width, name):
+        verticals.append((layer, x - width // 2, min(y1, y2), x + width // 2, max(y1, y2), name))
 
     def down(part, column, name):
         part.extend(column, track[name] - 200)
         x = part.column_x[column]
         box("via", x - 75, track[name] - 75, x + 75, track[name] + 75)
+        claim("met1", x, part.y0, track[name] - 200, 260, name)
         reach[name].append(x)
 
     def up(part, column, name):
         part.extend(column, track[name] + 200)
         x = part.column_x[column]
         box("via", x - 75, track[name] - 75, x + 75, track[name] + 75)
+        claim("met1", x, part.y1, track[name] + 200, 260, name)
         reach[name].append(x)
 
-    def gate_line(part, run, name, direction):
+    def gate_line(part, run, name):
         x = part.runs[run]["centres"][0]
         y = part.runs[run]["y"]
         part.pickup(x, run, "met1")
-        end = track[name] + (200 if direction > 0 else -200)
-        vline("met1", x, min(y, end), max(y, end), 260)
+        vline("met1", x, track[name] - 200, y, 260)
         box("via", x - 75, track[name] - 75, x + 75, track[name] + 75)
+        claim("met1", x, y, track[name] - 200, 290, name)
         reach[name].append(x)
 
-    for j, name in enumerate(n1.columns):
-        if name != "vss":
-            down(n1, j, name)
-    for j, name in enumerate(n2.columns):
-        down(n2, j, name)
-    gate_line(n2, 0, "rep", -1)
-    gate_line(n2, 1, "nref", -1)
+    def rise(x, y, name):
+        """A met3 line from a pad at (x, y) up to its track."""
+        pad(x, y, "met1", "met3")
+        vline("met3", x, y, track[name], 400)
+        pad(x, track[name], "met2", "met3")
+        claim("met3", x, y, track[name], 400, name)
+        reach[name].append(x)
 
-    # pfets, gates above
-    p_top = track[names[-1]] - 200 - 400 - 480
-    columns = pair(MIRROR_FINGERS, "vdd", "ib", "nref")
-    w = nm(MIRROR_FINGER)
-    p1 = island(n2.x1 + 1500, p_top - w, MIRROR_FINGER, MIRROR_LENGTH, columns, ["ib"] * (2 * MIRROR_FINGERS), "p", lvt=True)
-    columns = alternate(TAIL_SOURCE_FINGERS, "vdd", "tref")
-    w = nm(TAIL_SOURCE_FINGER)
-    p3 = island(p1.x1 + gap, p_top - w, TAIL_SOURCE_FINGER, TAIL_SOURCE_LENGTH, columns,
-                ["ib"] * TAIL_SOURCE_FINGERS, "p", lvt=True)
-    columns = pair(SERVO_FINGERS, "vdd", "fold", "pbias")
-    w = nm(SERVO_FINGER)
-    p2 = island(p3.x1 + gap, p_top - w, SERVO_FINGER, SERVO_LENGTH, columns, ["fold"] * (2 * SERVO_FINGERS),
-                "p", lvt=True)
-    p1.tie(p1.columns.index("ib"), 0)
-    p2.tie(p2.columns.index("fold"), 0)
-    for part in (p1, p3, p2):
+    for part in (tail, servo):
         for j, name in enumerate(part.columns):
+            if name != "vss":
+                down(part, j, name)
+    for k, run in enumerate(servo.runs):
+        gate_line(servo, k, run["net"])
+
+    # upper pfet row, gates above and tops aligned: mirror half, servo load
+    p_top = track[names[-1]] - 200 - 400 - 480
+    columns = interleave(PAIR_ORDER, {"A": "fold", "B": "pbias"}, "vdd", start_with_source=False)
+    w = nm(LOAD_FINGER)
+    x0 = right - width_of(len(PAIR_ORDER), LOAD_LENGTH)
+    load = island(x0, p_top - w, LOAD_FINGER, LOAD_LENGTH, columns, ["fold"] * len(PAIR_ORDER), "p", lvt=True)
+    pattern = doubled(MIRROR_ORDER)
+    mirror_columns = interleave(pattern, {"A": "ib", "B": "nref"}, "vdd")
+    w = nm(MIRROR_FINGER)
+    mirror_x0 = load.x0 - gap - width_of(len(pattern), MIRROR_LENGTH)
+    upper = island(mirror_x0, p_top - w, MIRROR_FINGER, MIRROR_LENGTH, mirror_columns, ["ib"] * len(pattern),
+                   "p", lvt=True)
+    for part in (upper, load):
+        for j, name in enumerate(part.columns):
+            if name in ("ib", "fold"):
+                part.tie(j, 0)
             if name != "vdd":
                 up(part, j, name)
-    gate_line(p3, 0, "ib", 1)
 
-    # N-tap and vdd bus
-    bottom = min(part.y0 for part in (p1, p3, p2))
-    ntap_y = bottom - 630 - 370
-    tap_row(p1.x0, ntap_y, p2.x1, "n")
-    box("nwell", p1.x0 - 180, ntap_y - 180, p2.x1 + 180, p_top + 180)
-    vdd_bus = box("met1", amp["left"], ntap_y - 200, p2.x1 + 200, ntap_y + 570)
-    for part in (p1, p3, p2):
+    # N-tap and vdd bus between the pfet rows
+    ntap_y = min(upper.y0, load.y0) - 630 - 370
+    tap_row(upper.x0, ntap_y, load.x1, "n")
+    vdd_bus = box("met1", upper.x0, ntap_y - 200, load.x1 + 200, ntap_y + 570)
+
+    # lower pfet row, gates below: mirror half under the upper one, tail source
+    p_high = ntap_y - 630
+    lower = island(mirror_x0, p_high - w, MIRROR_FINGER, MIRROR_LENGTH, mirror_columns, ["ib"] * len(pattern),
+                   "p", lvt=True, sides=["bottom"] * len(pattern))
+    columns = interleave("C" * TAIL_SOURCE_FINGERS, {"C": "tref"}, "vdd")
+    source = island(lower.x1 + gap, p_high - nm(TAIL_SOURCE_FINGER), TAIL_SOURCE_FINGER, TAIL_SOURCE_LENGTH,
+                    columns, ["ib"] * TAIL_SOURCE_FINGERS, "p", lvt=True, sides=["bottom"] * TAIL_SOURCE_FINGERS)
+    for part in (lower, source):
+        for j, name in enumerate(part.columns):
+            if name == "ib":
+                part.tie(j, 0)
+            if name == "vdd":
+                part.extend(j, ntap_y + 370)
+            else:
+                rise(part.column_x[j], (part.y0 + part.y1) // 2, name)
+    for part in (upper, load):
         for j, name in enumerate(part.columns):
             if name == "vdd":
                 part.extend(j, ntap_y)
 
+    # tail source gate up to ib
+    x = source.runs[0]["centres"][0]
+    y = source.runs[0]["y"]
+    source.pickup(x, 0, "met3")
+    vline("met3", x, y - 200, track["ib"], 400)
+    pad(x, track["ib"], "met2", "met3")
+    claim("met3", x, y - 200, track["ib"], 400, "ib")
+    reach["ib"].append(x)
+    box("nwell", upper.x0 - 180, lower.y0 - 180, load.x1 + 180, p_top + 180)
+
     # LNTA lines drop to their tracks on met3
-    for name, x in (("rep", amp["rep_x"]), ("nref", amp["nref_x"]), ("pbias", amp["pbias_x"])):
-        vline("met2", x, channel_top - 100, amp["bias_top"], 260)
+    for name, x in amp["lines"]:
+        vline("met2", x, channel_top - 100, amp["bias_top"], 260 if name != "pbias" else 150)
         pad(x, channel_top + 100, "met2", "met3")
         vline("met3", x, track[name], channel_top + 100, 400)
         pad(x, track[name], "met2", "met3")
+        claim("met3", x, track[name], channel_top + 100, 400, name)
         reach[name].append(x)
 
+    return {"track": track, "reach": reach, "verticals": verticals, "vdd_bus": vdd_bus,
+            "left": upper.x0, "right": right, "bottom": min(lower.y0, source.y0) - 500,
+            "lower_right": source.x1, "channel_top": channel_top}
+
+
+def channel(base):
+    """Draws the tracks, once every line that reaches them is known, and checks the vertical lines."""
     lines = {}
-    for name in names:
-        lines[name] = hline("met2", min(reach[name]) - 200, max(reach[name]) + 200, track[name], 400)
-    return {"track": track, "lines": lines, "vdd_bus": vdd_bus, "bottom": ntap_y - 200,
-            "right": max(p2.x1, n2.x1)}
+    for name, xs in base["reach"].items():
+        lines[name] = hline("met2", min(xs) - 200, max(xs) + 200, base["track"][name], 400)
+    spacing = {"met1": 140, "met3": 300}
+    for i, (layer, x1, y1, x2, y2, name) in enumerate(base["verticals"]):
+        for other in base["verticals"][i + 1:]:
+            if other[0] != layer or other[5] == name:
+                continue
+            apart_x = max(other[1] - x2, x1 - other[3])
+            apart_y = max(other[2] - y2, y1 - other[4])
+            if apart_x < spacing[layer] and apart_y < spacing[layer]:
+                raise ValueError(f"{layer} lines of {name} and {other[5]} meet at x = {x1 / 1000:.2f} um")
+    return lines
 
 
 def switches(x0, y0):
@@ -649,24 +754,38 @@ def draw():
     xc = 100000
     print("core: LNTA rows with the replica and reference")
     amp = amplifier(xc)
+    right = amp["right"]
     print("core: mirror, servo and tail")
-    base = bias(amp["left"], amp)
-    left, right = amp["left"], amp["right"]
+    base = bias(right, amp)
+    left = amp["left"]
     gate_y, pgate_y = amp["gate_y"], amp["pgate_y"]
+    vss_bus, out_bus = amp["vss_bus"], amp["out_bus"]
+    track = base["track"]
 
-    # pgate bias resistor left of the rows, pbias below and pgate above
+    # pfet gate bias resistor left of the rows: pbias at its foot, pgate at its head
     seg = PGATE_RES[2]
     pitch = res_pitch(PGATE_RES[0])
     rbp_x0 = left - 1500 - (seg - 1) * pitch - nm(PGATE_RES[0])
-    pbias_y = base["track"]["pbias"]
-    rbp_low, rbp_high = resistor(rbp_x0, pbias_y + 1000, *PGATE_RES)
-    box("met2", rbp_low[0], pbias_y - 200, base["lines"]["pbias"][0], pbias_y + 200)
-    cuts("via", rbp_low[0] + 85, pbias_y - 200 + 85, rbp_low[2] - 85, pbias_y + 200 - 85)
+    rbp_low, rbp_high = resistor(rbp_x0, vss_bus[3] + 300 + 2080, *PGATE_RES)
+    rbp_x = (rbp_low[0] + rbp_low[2]) // 2
+    rbp_y = (rbp_low[1] + rbp_low[3]) // 2
+    pad(rbp_x, rbp_y, "met1", "met3")
+    vline("met3", rbp_x, track["pbias"], rbp_y, 400)
+    pad(rbp_x, track["pbias"], "met2", "met3")
+    base["verticals"].append(("met3", rbp_x - 200, track["pbias"], rbp_x + 200, rbp_y, "pbias"))
+    base["reach"]["pbias"].append(rbp_x)
     spine_x = (rbp_high[0] + rbp_high[2]) // 2
     pad(spine_x, (rbp_high[1] + rbp_high[3]) // 2, "met1", "met3")
 
+    # ib leaves at the bottom edge right of the lower pfet row
+    ib_x = (base["lower_right"] + right) // 2
+    base["reach"]["ib"].append(ib_x)
+    pad(ib_x, track["ib"], "met2", "met3")
+    base["verticals"].append(("met3", ib_x - 200, base["bottom"], ib_x + 200, track["ib"], "ib"))
+    lines = channel(base)
+
     # vdd strap at the far left joins the two vdd buses
-    strap_x = rbp_x0 - 2500
+    strap_x = base["left"] - 1000
     vdd_top, vdd_base = amp["vdd_bus"], base["vdd_bus"]
     box("met1", strap_x - 500, vdd_top[1], vdd_top[0], vdd_top[3])
     box("met1", strap_x - 500, vdd_base[1], vdd_base[0], vdd_base[3])
@@ -674,20 +793,31 @@ def draw():
     for bus in (vdd_top, vdd_base):
         cuts("via", strap[0] + 85, bus[1] + 85, strap[2] - 85, bus[3] - 85)
 
+    # vss bus on to the gate capacitor
+    box("met1", strap_x + 1000, vss_bus[1], vss_bus[0], vss_bus[3])
+
     # series capacitor: bottom plate rf, top plate gate
     c1_x0 = strap_x - 500 - 1500 - nm(SERIES_CAP[0]) - 140
     c1_y0 = -36000
     c1_bottom, c1_top = mim(c1_x0, c1_y0, SERIES_CAP)
     label("met3", c1_bottom[0] + 500, (c1_bottom[1] + c1_bottom[3]) // 2, "rf")
 
-    # gate on met4 from the series capacitor over the nfet gate strap
+    # gate on met4 from the series capacitor over the nfet gate strap to the feedback resistor
     gate_strap = amp["gate_strap"]
-    rf_x0 = max(right, base["right"]) + 1500
+    rf_x0 = right + 1500
     box("met4", c1_top[2], gate_y - 300, rf_x0 + nm(FEEDBACK_RES[0]), gate_y + 300)
     cuts("via3", gate_strap[0] + 90, gate_y - 300 + 90, gate_strap[2] - 90, gate_y + 300 - 90)
 
-    # pfet gate capacitor above the rows, its plate down a met3 spine to the strap and the resistor
-    cp_x0 = rbp_x0
+    # gate capacitor on the gate line, bottom plate down to the vss bus beside it
+    cg_x1 = rbp_x0 - 1500 - 140
+    cg_x0 = cg_x1 - nm(GATE_CAP[0])
+    cg_bottom, cg_top = mim(cg_x0, vss_bus[1] + 140, GATE_CAP)
+    tab = box("met3", cg_x0 - 1500, vss_bus[1], cg_bottom[0] + 10, vss_bus[3])
+    stack((tab[0], tab[1], tab[0] + 1000, tab[3]), "met1", "met3")
+
+    # pfet gate capacitor above the rows beside the series capacitor, its plate down a met3 spine to
+    # the strap and the resistor
+    cp_x0 = c1_bottom[2] + 1500 + 140
     cp_y0 = amp["top"] + 1500
     cp_bottom, cp_top = mim(cp_x0, cp_y0, PGATE_CAP)
     pgate_strap = amp["pgate_strap"]
@@ -698,16 +828,13 @@ def draw():
     print("core: capacitors, resistors and the switch pair")
 
     # feedback resistor right of the rows: top head on the output bus, bottom head to the gate
-    out_bus = amp["out_bus"]
     rf_low, rf_high = resistor(rf_x0, out_bus[1] - nm(FEEDBACK_RES[1]), *FEEDBACK_RES)
-    box("met1", right, out_bus[1], rf_high[2], out_bus[3])
     rf_gate_y = (rf_low[1] + rf_low[3]) // 2
     rf_cx = (rf_low[0] + rf_low[2]) // 2
     pad(rf_cx, rf_gate_y, "met1", "met4", 1000, 1000)
     vline("met4", rf_cx, rf_gate_y, gate_y + 300, 1000)
 
     # gate padding: resistor hung from the vss bus, capacitor below it
-    vss_bus = amp["vss_bus"]
     rsh_x0 = rf_x0 + nm(FEEDBACK_RES[0]) + 1500
     rsh_y0 = vss_bus[1] + 100 - 2060 - nm(PAD_RES[1])
     rsh_pad, rsh_vss = resistor(rsh_x0, rsh_y0, *PAD_RES)
@@ -718,22 +845,35 @@ def draw():
     box("met3", rsh_pad[0], sh_bottom[3] - 10, rsh_pad[2], rsh_pad[1] + 10)
     box("met4", rf_cx - 500, sh_top[1], sh_top[0] + 10, rf_gate_y)
 
-    # output to the coupling capacitor on met4
+    # output along the bus, then on met4 to the coupling capacitor
     out_x = rsh_x0 + nm(PAD_RES[0]) + 1000
     box("met1", right, out_bus[1], out_x + 500, out_bus[3])
     box("met2", right, out_bus[1], out_x + 500, out_bus[3])
     stack((out_x - 500, out_bus[1], out_x + 500, out_bus[3]), "met1", "met4")
-    cc_x0 = out_x + 500 + 1500
+
+    # output loss: resistor standing on the vss bus, capacitor under the output line
+    ro_x0 = out_x + 500 + 1500
+    ro_low, ro_high = resistor(ro_x0, vss_bus[3] + 500, *OUTPUT_RES)
+    ro_cx = (ro_high[0] + ro_high[2]) // 2
+    ro_cy = (ro_high[1] + ro_high[3]) // 2
+    pad(ro_cx, ro_cy, "met1", "met3")
+    co_x0 = ro_high[2] + 1500 + 140
+    co_bottom, co_top = mim(co_x0, out_bus[3] - 75 - nm(OUTPUT_CAP[1]), OUTPUT_CAP)
+    box("met3", ro_cx - 200, ro_cy - 200, co_bottom[0] + 10, co_bottom[3])
+
+    cc_x0 = co_bottom[2] + 1500 + 140
     cc_y0 = 1500
     cc_bottom, cc_top = mim(cc_x0, cc_y0, COUPLING_CAP)
-    box("met4", out_x, out_bus[1], cc_top[0] + 10, out_bus[3])
+    out_y = (out_bus[1] + out_bus[3]) // 2
+    box("met4", out_x, out_y - 400, cc_top[0] + 10, out_y + 400)
 
     # pbias capacitor below it, top plate from the pbias track, bottom plate from the vdd bus
+    pbias_y = track["pbias"]
     stack_x = sh_bottom[2] + 1500 + 300
     cb_x0 = stack_x + 300 + 1500 + 140
     cb_y0 = -4140 - nm(BIAS_CAP[1])
     cb_bottom, cb_top = mim(cb_x0, cb_y0, BIAS_CAP)
-    box("met2", base["lines"]["pbias"][2] - 10, pbias_y - 200, stack_x, pbias_y + 200)
+    box("met2", lines["pbias"][2] - 10, pbias_y - 200, stack_x, pbias_y + 200)
     pad(stack_x, pbias_y, "met2", "met4", 600, 600)
     box("met4", stack_x, pbias_y - 300, cb_top[0] + 10, pbias_y + 300)
     stack((cb_bottom[0] - 700, vdd_base[1], cb_bottom[0] + 10, vdd_base[3]), "met1", "met3")
@@ -742,19 +882,27 @@ def draw():
     d0 = max(cc_bottom[2], cb_bottom[2]) + 1500
     lo_x0 = d0 + 1500
     sw_x0 = lo_x0 + nm(LO_CAP[0]) // 2 - width_of(2 * SWITCH_FINGERS + 2, SWITCH_LENGTH) // 2 // GRID * GRID
-    sw_y0 = 14000
+    # The pair is centred on the coupling capacitor, so that both LO capacitors face it alike. Their
+    # couplings to com and out otherwise differ, and the LO mixes with itself into an IF offset.
+    sw_y0 = (cc_bottom[1] + cc_bottom[3]) // 2 - nm(SWITCH_FINGER) // 2
     sw = switches(sw_x0, sw_y0)
     part = sw["part"]
     gp_y = part.runs[1]["y"]
     gn_y = part.runs[2]["y"]
-    gp_strap = hline("met3", sw["picked"]["gp"][0][0] - 300, sw["picked"]["gp"][-1][0] + 300, gp_y, 600)
-    gn_strap = hline("met3", sw["picked"]["gn"][0][0] - 300, sw["picked"]["gn"][-1][0] + 300, gn_y, 600)
+    # Both gate straps span the whole pair. A strap only over its own pickups, gp's longer than gn's,
+    # coupled more to if_p than gn's to if_n, and that difference alone gave an IF offset.
+    picked = [x for name in ("gp", "gn") for x, _ in sw["picked"][name]]
+    gp_strap = hline("met3", min(picked) - 300, max(picked) + 300, gp_y, 600)
+    gn_strap = hline("met3", min(picked) - 300, max(picked) + 300, gn_y, 600)
     lop_bottom, lop_top = mim(lo_x0, gp_strap[3] + 1500 + 140, LO_CAP)
     lon_bottom, lon_top = mim(lo_x0, gn_strap[1] - 1500 - 140 - nm(LO_CAP[1]), LO_CAP)
-    box("met3", gp_strap[0], gp_strap[1], gp_strap[2], lop_bottom[1] + 10)
-    box("met3", gn_strap[0], lon_bottom[3] - 10, gn_strap[2], gn_strap[3])
-    label("met4", (lop_top[0] + lop_top[2]) // 2, (lop_top[1] + lop_top[3]) // 2, "lo_p")
-    label("met4", (lon_top[0] + lon_top[2]) // 2, (lon_top[1] + lon_top[3]) // 2, "lo_n")
+
+    # top plates on the gate straps, bottom plates to the LO pins
+    for strap, plate in ((gp_strap, lop_top), (gn_strap, lon_top)):
+        box("met4", strap[0], min(strap[1], plate[3] - 10), strap[2], max(strap[3], plate[1] + 10))
+        cuts("via3", strap[0] + 90, strap[1] + 90, strap[2] - 90, strap[3] - 90)
+    label("met3", lop_bottom[0] + 300, (lop_bottom[1] + lop_bottom[3]) // 2, "lo_p")
+    label("met3", lon_bottom[0] + 300, (lon_bottom[1] + lon_bottom[3]) // 2, "lo_n")
 
     # com from the coupling capacitor bottom plate
     low, high = sw["straps"]["com"]
@@ -813,10 +961,7 @@ def draw():
         label("met2", edge - 300, (low + high) // 2, name)
 
     # ib down to the bottom edge
-    ib_line = base["lines"]["ib"]
-    ib_x = ib_line[0] + 300
-    pad(ib_x, base["track"]["ib"], "met2", "met3")
-    vline("met3", ib_x, c1_bottom[1], base["track"]["ib"], 400)
+    vline("met3", ib_x, c1_bottom[1], track["ib"], 400)
     label("met3", ib_x, c1_bottom[1] + 300, "ib")
     label("met2", strap_x, vdd_base[1] + 300, "vdd")
     label("met1", right + 300, (vss_bus[1] + vss_bus[3]) // 2, "vss")

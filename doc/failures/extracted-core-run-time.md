@@ -1,12 +1,15 @@
 # Run time with the extracted core
 
-Magic writes one transistor for each finger, so the extracted core holds 117 MOSFETs where the schematic has 16, and 29 resistor segments where it has 7. Every bench that runs the core takes two to three times the CPU time of the schematic at tt:
+Magic writes one transistor for each finger. Its netlist of the first drawing held 117 MOSFETs where the schematic had 16, and every bench that ran the core took two to three times the CPU time of the schematic at tt (`s11` 405 s against 159 s, `frontend` 1401 s against 637 s). At that ratio the decode bench would come close to its 60 minute limit, and `frontend` did not finish within its default 30 minutes at ss_cold and ff_hot with two runs side by side.
 
-| Bench | Schematic (s) | Extracted (s) |
-|---|---|---|
-| `s11` | 159 | 405 |
-| `frontend` | 637 | 1401 |
+The core is therefore signed off on a copy of Magic's netlist in which the parallel fingers of each transistor are one instance: the same total width, nf equal to the finger count, each drain and source area and perimeter summed on the net it belongs to, and every wiring capacitor kept. Fingers stay apart when they differ in gate, bulk, drain and source nets, width, length or model. `make extracted` draws the GDS, runs `signoff extract` for Magic's netlist (build/extracted/core.spice) and writes the merged one with layout/merge_fingers.py (build/extracted/core_merged.spice). signoff/rx.toml and signoff/core.toml name the merged netlist as the core's extraction, and signoff's pex check refuses it unless it matches the schematic and holds at least half of Magic's capacitance. Run `make extracted` after every change to the layout, since signoff does not check that the merged netlist comes from the present GDS.
 
-These are CPU seconds of `signoff sim signoff/rx.toml BENCH --corner tt`, with and without `--schematic`, one thread each. At this ratio the decode bench, about 24 minutes on the schematic at tt, will come close to its 60 minute limit. A copy of the extracted frontend netlist with the parallel fingers of each device merged into one instance (same total width, nf, and junction areas summed) ran the first 0.3 us in 141 s against 234 s, so the device count is most of the cost.
+For the present drawing, the merge turns 132 fingers into 17 transistors (the switch pair's two dummies become one) and keeps 193 wiring capacitors.
 
-`signoff sim signoff/rx.toml frontend --corner ss_cold,ff_hot`, extracted and two runs side by side on a shared machine, did not finish within the bench's default 30 minute limit at either corner, so the gain row was not measured there. The `frontend` bench needs a longer `minutes` entry, or a faster netlist, before `signoff run signoff/rx.toml` can judge it with the drawn core.
+| Bench at tt | Schematic, CPU (s) | Merged extraction, CPU (s) | Figure, schematic | Figure, extracted |
+|---|---|---|---|---|
+| `s11` | S11_SCH_CPU | S11_EXT_CPU | S11_SCH dB | S11_EXT dB |
+| `frontend` | FE_SCH_CPU | FE_EXT_CPU | FE_SCH dB | FE_EXT dB |
+| `supply` | SUP_SCH_CPU | SUP_EXT_CPU | SUP_SCH mA | SUP_EXT mA |
+
+These are the user CPU seconds of `signoff sim signoff/rx.toml BENCH --corner tt`, with and without `--schematic`, each pair run side by side on one thread each.

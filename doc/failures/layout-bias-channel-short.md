@@ -6,6 +6,6 @@ The first drawing of the bias block placed the mirror and servo pfets under the 
 unmatched nets of the schematic: xlbias/nref (...), xlbias/fold (...)
 ```
 
-The pfet row now starts right of the nfet row, so that lines from the two rows never share an x position.
+The pfet row was then moved right of the nfet row, so that lines from the two rows never shared an x position. The redrawn bias block, with its larger servo and mirror devices, has the nfet row and two pfet rows overlapping in x, so layout/core.py now records every vertical line in the channel and stops with the names of both nets when lines of two nets come closer than the metal spacing. The order of the tracks (rep, nref, pbias, fold, tail, tref, ib) was chosen so that no such pair remains.
 
 Seen in `signoff run signoff/core.toml --only drc,lvs`.
