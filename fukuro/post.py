@@ -24,7 +24,7 @@ from fukuro.sparam import (
     two_port_network,
     worst_reflection,
 )
-from fukuro.spectrum import tone_amplitude
+from fukuro.spectrum import tone_amplitude, tone_over_trend
 
 
 def _count(value, name):
@@ -50,10 +50,11 @@ def frontend(folder):
     time = real_column(table, "time", "frontend.dat")
     output = real_column(table, "vout", "frontend.dat")
 
-    # Gain in two consecutive windows, which must agree
+    # Gain in two consecutive windows, which must agree. The LO's start leaves a decaying
+    # offset at the VGA output (its input coupling recharging), fitted away as a trend.
     gains = []
     for start in (t_start, t_start + t_period):
-        amplitude = abs(tone_amplitude(time, output, f_if, start, t_period, periods=1))
+        amplitude = abs(tone_over_trend(time, output, f_if, start, t_period, periods=1))
         if amplitude == 0:
             raise MeasurementError("no IF tone at the output")
         gains.append(20 * math.log10(amplitude / (vs_peak / 2)))

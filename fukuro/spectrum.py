@@ -94,3 +94,45 @@ def tone_amplitude(time, values, frequency, start, window_period, periods=None):
 
     omega = 2 * np.pi * frequency
     return 2 * _linear_fourier(window_time, window_values, omega) / (end - begin)
+
+
+# Points of the even grid on which a window is fitted
+FIT_POINTS = 20000
+# Harmonics of the tone fitted with it
+FIT_HARMONICS = 9
+
+
+def tone_over_trend(time, values, frequency, start, window_period, periods=None, order=2):
+    """Return the complex peak amplitude A of a tone that rides on a slow trend.
+
+    The window is chosen as in tone_amplitude. Over it, the record (piecewise linear
+    between its points) is fitted by least squares with a polynomial in time of the
+    given order plus Re(A exp(j 2 pi f t)) and its harmonics, so that a decaying offset, such as the
+    tail of a coupling capacitor's charge, does not leak into the tone.
+    """
+    time, values = _check_record(time, values)
+    if not frequency > 0:
+        raise MeasurementError(f"tone frequency {frequency} Hz is not positive")
+    if isinstance(order, bool) or not isinstance(order, int) or not 0 <= order <= 3:
+        raise MeasurementError(f"trend order {order!r} is not 0, 1, 2 or 3")
+    cycles = frequency * window_period
+    if round(cycles) < 1 or abs(cycles - round(cycles)) > CYCLE_TOLERANCE * cycles:
+        raise MeasurementError(
+            f"window period {window_period:.6g} s holds {cycles:.6g} periods of {frequency:.6g} Hz, not a whole number"
+        )
+    begin, end = window_bounds(time, start, window_period, periods)
+
+    # Even grid over the window, so that every stretch of time weighs the same
+    grid = np.linspace(begin, end, FIT_POINTS + 1)
+    signal = np.interp(grid, time, values)
+    phase = 2 * np.pi * frequency * grid
+    centred = (grid - 0.5 * (begin + end)) / (end - begin)
+    # The tone's harmonics are fitted too, since over a window they are not orthogonal to the trend
+    columns = [centred**power for power in range(order + 1)]
+    for harmonic in range(1, FIT_HARMONICS + 1):
+        columns += [np.cos(harmonic * phase), np.sin(harmonic * phase)]
+    solution, _, rank, _ = np.linalg.lstsq(np.column_stack(columns), signal, rcond=None)
+    if rank < len(columns):
+        raise MeasurementError("the window holds too few points to fit the tone and its trend")
+    in_phase, quadrature = solution[order + 1], solution[order + 2]
+    return complex(in_phase, -quadrature)

@@ -10,7 +10,7 @@ scratch=$(mktemp -d)
 trap 'rm -rf "$scratch"' EXIT
 echo "copying the project to $scratch"
 git ls-files -z | xargs -0 tar cf - | tar xf - -C "$scratch"
-make -C "$scratch" gds
+make -C "$scratch" extracted
 
 # Add the crossings as corners of the copy
 cat >> "$scratch/signoff/rx.limits.toml" <<'EOF'

@@ -427,3 +427,14 @@ def test_s11_reads_every_tone_from_one_multitone_record(tmp_path, capsys):
     assert figures == {"s11_max_db": pytest.approx(20 * math.log10(30 / 70), abs=0.02)}
     assert "2.4000 GHz  S11 -9.54 dB" in captured.out
     assert "2.4800 GHz  S11 -17.85 dB" in captured.out
+
+
+def test_frontend_gain_under_decaying_offset(tmp_path, capsys):
+    # The LO's start leaves a 36 mV offset at the VGA output that decays with 1.25 us
+    time = uneven_time(1.2e-6, 0.5e-9, 3e-9)
+    output = 0.1 * np.cos(2 * np.pi * 2e6 * time) + 0.036 * np.exp(-time / 1.25e-6)
+    write_table(tmp_path / "frontend.dat", [("time", time), ("vout", output)])
+    write_params(tmp_path / "params.txt", {"f_if": 2e6, "vs_peak": 1e-4, "t_start": 1e-7, "t_period": 5e-7})
+    code, figures, _ = run("frontend", tmp_path, capsys)
+    assert code == 0
+    assert figures == {"gain_db": pytest.approx(20 * math.log10(0.1 / 5e-5), abs=0.01)}

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from fukuro.records import MeasurementError
-from fukuro.spectrum import tone_amplitude
+from fukuro.spectrum import tone_amplitude, tone_over_trend
 
 
 def uneven_time(stop, shortest, longest, seed=7):
@@ -93,3 +93,33 @@ def test_nan_in_record_fails():
     signal[20] = np.nan
     with pytest.raises(MeasurementError, match="NaN"):
         tone_amplitude(time, signal, 2e6, 0.0, 500e-9)
+
+
+def test_tone_over_decaying_offset_within_tenth_percent():
+    # A 65 mV tone on a 36 mV offset that decays with 1.25 us, as at the VGA output
+    # after the LO starts; the plain DFT reads it 3.8% high over this window
+    time = uneven_time(1.5e-6, 0.5e-9, 3e-9)
+    signal = 0.065 * np.sin(2 * np.pi * 2e6 * time + 0.3) + 0.036 * np.exp(-time / 1.25e-6)
+    measured = tone_over_trend(time, signal, 2e6, 0.5e-6, 500e-9, periods=1)
+    assert abs(measured - 0.065 * np.exp(1j * (0.3 - np.pi / 2))) < 0.001 * 0.065
+    plain = abs(tone_amplitude(time, signal, 2e6, 0.5e-6, 500e-9, periods=1))
+    assert plain > 1.03 * 0.065
+
+
+def test_tone_over_trend_phase_both_ways():
+    time = uneven_time(520e-9, 0.5e-9, 3e-9)
+    for phase in (0.4, -2.0):
+        signal = 0.2 * np.cos(2 * np.pi * 2e6 * time + phase) + 0.1 + 3e4 * time
+        measured = tone_over_trend(time, signal, 2e6, 10e-9, 500e-9)
+        assert abs(measured - 0.2 * np.exp(1j * phase)) < 1e-3 * 0.2
+
+
+def test_tone_over_trend_refuses_bad_order_and_part_period():
+    time = uneven_time(520e-9, 0.5e-9, 3e-9)
+    signal = np.cos(2 * np.pi * 2e6 * time)
+    with pytest.raises(MeasurementError, match="trend order"):
+        tone_over_trend(time, signal, 2e6, 0.0, 500e-9, order=5)
+    with pytest.raises(MeasurementError, match="not a whole number"):
+        tone_over_trend(time, signal, 2e6, 0.0, 450e-9)
+    with pytest.raises(MeasurementError, match="shorter than one window period"):
+        tone_over_trend(time, signal, 2e6, 100e-9, 500e-9)
