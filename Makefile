@@ -9,40 +9,49 @@ VDD ?= 1.62
 SEED ?= 7
 SAMPLES ?= 2
 CORNER ?= tt
+JOBS ?= 6
 RUNS := runs
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: test typical corners mc decode8 crossings detector signoff gds extracted layout
+.PHONY: test typical corners mc mismatch decode8 crossings detector signoff gds extracted layout
 
 test:
 	python3 -m pytest -q tests
 
-typical:
+typical: extracted
 	python3 scripts/follow.py --out build/typical signoff sim $(CONFIG) decode --corner tt --samples 0
 
-corners:
+corners: extracted
 	@mkdir -p $(RUNS)
 	@echo "# make corners, decode of 1011 at -70 dBm; made by make corners" > $(RUNS)/corners.txt
 	python3 scripts/follow.py --out build/corners signoff sim $(CONFIG) decode --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 -j 4 2>&1 | tee -a $(RUNS)/corners.txt
 
-mc:
+mc: extracted
 	@mkdir -p $(RUNS)
 	@echo "# make mc VDD=$(VDD) SEED=$(SEED) SAMPLES=$(SAMPLES) CORNER=$(CORNER); made by make mc" > $(RUNS)/mc.txt
 	python3 scripts/follow.py --out build/mc signoff sim $(CONFIG) decode --corner $(CORNER) --at vdd=$(VDD) --samples $(SAMPLES) --seed $(SEED) 2>&1 | tee -a $(RUNS)/mc.txt
 
-decode8:
+decode8: extracted
 	@mkdir -p $(RUNS)
 	@echo "# make decode8 CORNER=$(CORNER), 10110100 with the threshold from rest; made by make decode8" > $(RUNS)/decode8.txt
 	python3 scripts/follow.py --out build/decode8 signoff sim $(CONFIG) decode8 --corner $(CORNER) 2>&1 | tee -a $(RUNS)/decode8.txt
 
-crossings:
-	JOBS=6 scripts/crossings.sh
+mismatch: extracted
+	@mkdir -p $(RUNS)
+	@echo "# make mismatch: frontend and lnta_stability at tt, 30 fixed-seed mismatch samples (seed 5), extracted core; made by make mismatch" > $(RUNS)/mismatch.txt
+	signoff sim $(CONFIG) frontend lnta_stability --corner tt --samples 30 --seed 5 -j $(JOBS) --out build/mismatch 2>&1 | tee -a $(RUNS)/mismatch.txt
+	@echo "# mean and spread of the 30 samples, from each sample's logs, by scripts/sample_stats.py" >> $(RUNS)/mismatch.txt
+	python3 scripts/sample_stats.py build/mismatch frontend tt 30 gain_db | tee -a $(RUNS)/mismatch.txt
+	python3 scripts/sample_stats.py build/mismatch lnta_stability tt 30 mu_min core_ma | tee -a $(RUNS)/mismatch.txt
 
-detector:
+crossings:
+	JOBS=$(JOBS) scripts/crossings.sh
+
+detector: extracted
 	signoff sim $(CONFIG) detector_sweep --corner ss_cold
 
-signoff:
+signoff: extracted
 	signoff run $(CONFIG)
 
 gds:

@@ -53,6 +53,10 @@ xbias_aux vdd vdd vdd ib_env_aux ib_cmp_aux vcm_aux vdd 0 bias
 .ic v(xrx.thr)={thr_start}
 
 .control
+* The decision needs no more than the simulator's usual accuracy. A relative tolerance
+* of 1e-3 and a truncation-error factor of 20 (7 by default) run the LO transients in
+* 0.6 of the time that 1e-4 takes. They are set after every reset, which reads the
+* options of the netlist again.
 save v(xrx.vga_p) v(xrx.vga_n)
 
 * 1: the VGA output amplitude of this corner, by Fourier integrals over one IF period of a
@@ -60,6 +64,7 @@ save v(xrx.vga_p) v(xrx.vga_n)
 echo "decode: run 1 of 3, VGA output amplitude (0.7 us with the LO running)"
 alterparam steady=1
 reset
+option reltol=1e-3 trtol=20
 tran 10p 0.7u 0 10p
 let vout = v(xrx.vga_p) - v(xrx.vga_n)
 let vsin = vout * sin(6.283185307 * 2e6 * time)
@@ -68,7 +73,6 @@ meas tran sin_part integ vsin from=0.2u to=0.7u
 meas tran cos_part integ vcos from=0.2u to=0.7u
 let aux = 2 / 0.5u * sqrt(sin_part^2 + cos_part^2)
 echo "VGA output $&aux V peak differential"
-rusage totaltime
 
 * 2: the threshold reached by the replica demodulator after 50 us of 1011
 echo "decode: run 2 of 3, threshold of the replica demodulator (50 us, LO stopped)"
@@ -79,14 +83,13 @@ alterparam t_lo=1
 alterparam rf_on=0
 alterparam aux_peak=$&aux
 reset
+option reltol=1e-3 trtol=20
 save v(thr_aux)
 tran 10n 50u 0 10n
 let thr_level = v(thr_aux)[length(v(thr_aux))-1]
 echo "settled threshold $&thr_level V"
 
 * 3: the burst, threshold started at that level
-* The decision needs no more than the simulator's usual accuracy, and a relative
-* tolerance of 1e-3 runs this longest transient in two thirds of the time.
 echo "decode: run 3 of 3, the burst (4.3 us with the LO running)"
 alterparam lo_on=1
 alterparam t_lo=4.101722724e-10
@@ -94,10 +97,9 @@ alterparam rf_on=1
 alterparam aux_peak=0
 alterparam thr_start=$&thr_level
 reset
-option reltol=1e-3
+option reltol=1e-3 trtol=20
 save v(data)
 tran 10p 4.3u 0 10p
-rusage totaltime
 set wr_singlescale
 set wr_vecnames
 let data = v(data)

@@ -28,7 +28,8 @@ xtia if_p if_n tia_p tia_n vcm ib_tia vdd 0 tia
 xvga tia_p tia_n vga_p vga_n vdd vdd vcm ib_vga vdd 0 vga
 xbias ib_core ib_tia ib_vga vdd vdd vcm vdd 0 bias
 
-* wire loads as in the top cell
+* wire loads: those of the top cell on tia and vcm, and on the core's own nets estimates
+* that stand in for its extraction, since this bench places the core's schematic parts
 cw_rf rf 0 30f
 cw_lop lo_p 0 40f
 cw_lon lo_n 0 40f
@@ -38,7 +39,7 @@ cw_tiap tia_p 0 40f
 cw_tian tia_n 0 40f
 cw_vcm vcm 0 80f
 
-* MIM bottom plates on core ports, as in the top cell
+* MIM bottom plates on the core's ports, as drawn
 cbp_rf rf 0 73f
 cbp_lop lo_p 0 10f
 cbp_lon lo_n 0 10f

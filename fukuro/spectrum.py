@@ -24,6 +24,17 @@ def _check_record(time, values):
     return time, values
 
 
+def _check_tone(frequency, window_period):
+    """Refuse a tone that is not positive or a window that holds no whole number of its periods."""
+    if not frequency > 0:
+        raise MeasurementError(f"tone frequency {frequency} Hz is not positive")
+    cycles = frequency * window_period
+    if round(cycles) < 1 or abs(cycles - round(cycles)) > CYCLE_TOLERANCE * cycles:
+        raise MeasurementError(
+            f"window period {window_period:.6g} s holds {cycles:.6g} periods of {frequency:.6g} Hz, not a whole number"
+        )
+
+
 def window_bounds(time, start, window_period, periods=None):
     """Return the start and stop of a whole number of window periods.
 
@@ -75,15 +86,7 @@ def tone_amplitude(time, values, frequency, start, window_period, periods=None):
     that fits.
     """
     time, values = _check_record(time, values)
-    if not frequency > 0:
-        raise MeasurementError(f"tone frequency {frequency} Hz is not positive")
-
-    # Check whole cycles of the tone
-    cycles = frequency * window_period
-    if round(cycles) < 1 or abs(cycles - round(cycles)) > CYCLE_TOLERANCE * cycles:
-        raise MeasurementError(
-            f"window period {window_period:.6g} s holds {cycles:.6g} periods of {frequency:.6g} Hz, not a whole number"
-        )
+    _check_tone(frequency, window_period)
 
     # Clip the record to the window
     begin, end = window_bounds(time, start, window_period, periods)
@@ -111,15 +114,9 @@ def tone_over_trend(time, values, frequency, start, window_period, periods=None,
     tail of a coupling capacitor's charge, does not leak into the tone.
     """
     time, values = _check_record(time, values)
-    if not frequency > 0:
-        raise MeasurementError(f"tone frequency {frequency} Hz is not positive")
+    _check_tone(frequency, window_period)
     if isinstance(order, bool) or not isinstance(order, int) or not 0 <= order <= 3:
         raise MeasurementError(f"trend order {order!r} is not 0, 1, 2 or 3")
-    cycles = frequency * window_period
-    if round(cycles) < 1 or abs(cycles - round(cycles)) > CYCLE_TOLERANCE * cycles:
-        raise MeasurementError(
-            f"window period {window_period:.6g} s holds {cycles:.6g} periods of {frequency:.6g} Hz, not a whole number"
-        )
     begin, end = window_bounds(time, start, window_period, periods)
 
     # Even grid over the window, so that every stretch of time weighs the same

@@ -24,7 +24,7 @@ def s11_points(folder):
     return [float(frequency) for frequency, _ in points], [float(value) for _, value in points]
 
 
-def plot_s11(runs):
+def plot_s11(runs, label):
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     for corner in CORNERS:
         frequencies, values = s11_points(runs / "s11" / corner)
@@ -32,13 +32,14 @@ def plot_s11(runs):
     axes.axhline(-10, color="black", linewidth=0.8, linestyle="--")
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("S11 (dB), LO running")
+    axes.set_title(f"S11 at each corner, {label}", fontsize=9)
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(HERE / "s11.png")
 
 
-def plot_decode(runs):
+def plot_decode(runs, label):
     table = read_table(runs / "decode" / "tt" / "decode.dat")
     time = real_column(table, "time", "decode.dat") * 1e6
     data = real_column(table, "data", "decode.dat")
@@ -46,7 +47,7 @@ def plot_decode(runs):
     axes.plot(time, data)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("data (V)")
-    axes.set_title("1011 at -70 dBm, tt", fontsize=9)
+    axes.set_title(f"1011 at -70 dBm, tt, {label}", fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(HERE / "decode_tt.png")
@@ -55,9 +56,10 @@ def plot_decode(runs):
 def main():
     runs = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/rx/spec")
     decode_runs = Path(sys.argv[2]) if len(sys.argv) > 2 else runs
+    label = sys.argv[3] if len(sys.argv) > 3 else "signoff run"
     print(f"reading S11 runs in {runs} and decode runs in {decode_runs}")
-    plot_s11(runs)
-    plot_decode(decode_runs)
+    plot_s11(runs, label)
+    plot_decode(decode_runs, label)
     print(f"wrote s11.png and decode_tt.png in {HERE}")
 
 

@@ -1,0 +1,68 @@
+"""Print the README's table of results from the run folders of two signoff runs.
+
+python3 scripts/results_table.py EXTRACTED_FOLDER SCHEMATIC_FOLDER
+reads spec/values.csv of each (signoff run or signoff sim) and prints one markdown row
+for each row of the specification, with schematic / extracted figures at each corner.
+A row or corner that a folder does not hold is printed as a dash.
+"""
+
+import csv
+import sys
+from pathlib import Path
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+
+# Rows of the table: the specification's row, its words, its limit, digits shown
+ROWS = [
+    ("gain", "Conversion gain, maximum gain (dB)", "at least 60", 1),
+    ("s11", "S11, worst of nine tones 2.400 to 2.484 GHz (dB)", "at most -10", 1),
+    ("nf", "Noise figure estimate, running mixer (dB)", "at most 13 (stretch 10)", 2),
+    ("supply_current", "Supply current, LO running (mA)", "at most 3.0 at tt", 2),
+    ("decode", "Bit errors, -70 dBm 1011", "0", 0),
+    ("decode_mismatch", "Bit errors, -70 dBm 1011, three mismatch samples", "0 at ss_cold", 0),
+    ("threshold_spread", "Comparator threshold, 1 sigma of 30 samples (mV)", "at most 5 at ss_cold", 2),
+    ("lnta_stability", "LNTA stability factor mu, 0.1 to 10 GHz", "at least 1", 3),
+    ("tia_stability", "TIA phase margin, differential (deg)", "at least 45", 1),
+    ("tia_cm_stability", "TIA phase margin, common mode (deg)", "at least 45", 1),
+    ("vga_stability", "VGA phase margin, worst step, differential (deg)", "at least 45", 1),
+    ("vga_cm_stability", "VGA phase margin, worst step, common mode (deg)", "at least 45", 1),
+    ("servo_stability", "LNTA bias servo phase margin (deg)", "at least 45", 1),
+    ("bias_startup", "Start-up from a dead supply (us)", "at most 10", 2),
+]
+
+
+def read_values(folder):
+    """Values by (row, where) from a run folder's spec/values.csv."""
+    path = Path(folder) / "spec" / "values.csv"
+    if not path.exists():
+        raise SystemExit(f"results_table: {path} does not exist")
+    values = {}
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            values.setdefault((record["row"], record["where"]), []).append(float(record["value"]))
+    return values
+
+
+def shown(values, row, corner, digits):
+    """The figure of a row at a corner; for sampled rows, the worst sample or the statistic."""
+    found = [value for (name, where), items in values.items() if name == row and where.split()[0] == corner
+             for value in items]
+    if not found:
+        return "-"
+    worst = max(found) if row in ("decode", "decode_mismatch") else found[0]
+    return f"{worst:.{digits}f}"
+
+
+def main(arguments):
+    if len(arguments) != 2:
+        raise SystemExit(__doc__.strip())
+    extracted, schematic = read_values(arguments[0]), read_values(arguments[1])
+    print("| Row | Limit | " + " | ".join(f"{corner} (sch / ext)" for corner in CORNERS) + " |")
+    print("|---|---|" + "---|" * len(CORNERS))
+    for row, words, limit, digits in ROWS:
+        cells = [f"{shown(schematic, row, corner, digits)} / {shown(extracted, row, corner, digits)}" for corner in CORNERS]
+        print(f"| {words} | {limit} | " + " | ".join(cells) + " |")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -6,10 +6,9 @@ The core is therefore signed off on a copy of Magic's netlist in which the paral
 
 For the present drawing, the merge turns 132 fingers into 17 transistors (the switch pair's two dummies become one) and keeps 193 wiring capacitors.
 
-| Bench at tt | Schematic, CPU (s) | Merged extraction, CPU (s) | Figure, schematic | Figure, extracted |
+| Bench at tt, first-cut TIA | Schematic, wall (s) | Merged extraction, wall (s) | Figure, schematic | Figure, extracted |
 |---|---|---|---|---|
-| `s11` | S11_SCH_CPU | S11_EXT_CPU | S11_SCH dB | S11_EXT dB |
-| `frontend` | FE_SCH_CPU | FE_EXT_CPU | FE_SCH dB | FE_EXT dB |
-| `supply` | SUP_SCH_CPU | SUP_EXT_CPU | SUP_SCH mA | SUP_EXT mA |
+| `frontend` | 434 | 458 | 62.09 dB | 60.78 dB |
+| `supply` | 45 | 44 | 2.067 mA | 2.067 mA |
 
-These are the user CPU seconds of `signoff sim signoff/rx.toml BENCH --corner tt`, with and without `--schematic`, each pair run side by side on one thread each.
+These are the wall times of single-thread runs of `signoff sim signoff/rx.toml BENCH --corner tt`, with and without `--schematic`, each pair side by side on a machine with free cores, taken from the times of each run folder's files. The `s11` pair of that series was stopped before it finished. With the merged netlist the extracted core runs about as fast as the schematic.

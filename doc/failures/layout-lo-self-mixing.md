@@ -22,3 +22,19 @@ Two changes to the layout were needed:
 About 0.06 fF of difference between gp to if_p and gn to if_n was enough for 2 mV at the TIA output, so any change near the switch pair should be followed by the frontend bench on the extracted core.
 
 Seen in `signoff sim signoff/rx.toml frontend --corner tt`, extracted, and in the scratch copies named above.
+
+## With the low-noise TIA
+
+With the low-noise TIA op-amp merged, the same layout gives a larger DC step. A copy of the frontend bench with no RF tone, which also saved the TIA and IF nodes, run at tt with the settings that `signoff sim` writes, gave these averages over 50 ns:
+
+| Time after the LO starts (us) | 0.1 | 0.2 | 0.3 | 0.5 | 0.9 |
+|---|---|---|---|---|---|
+| TIA output, differential, extracted core (mV) | -2.15 | -3.74 | -4.30 | -4.74 | -4.88 |
+| VGA output, differential, extracted core (mV) | 11.2 | 31.5 | 36.9 | 35.6 | 25.0 |
+| TIA output, differential, schematic core (mV) | -0.01 | 0.00 | 0.02 | -0.01 | 0.00 |
+
+The IF nodes themselves move by 12 uV, so the TIA turns a DC current of about 0.25 uA from the switch pair into that offset. The VGA's input coupling passes the step and lets it decay with about 1.3 us. In the frontend bench at -80 dBm, the plain DFT over one IF period then read the 65 mV tone with a leak of the decaying offset, and the two windows of the settling check differed by 0.14 dB (66.77 and 66.63 dB).
+
+The offset is static once the coupling has recharged, and mismatch of the switch pair gives offsets of the same kind in silicon, which the AC coupling is there to take. So the layout was left as it is, and the frontend post now fits each window with a polynomial of second order in time, the tone and its harmonics, by least squares, and takes the tone's amplitude from that fit. On the same record it reads 66.37 and 66.31 dB in the two windows. The fit has known-answer tests with a decaying offset under the tone.
+
+Seen in `signoff sim signoff/rx.toml frontend --corner tt` (extracted, run folder build/ext_tt) and in the copy of its deck named above.
