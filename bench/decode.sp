@@ -53,10 +53,9 @@ xbias_aux vdd vdd vdd ib_env_aux ib_cmp_aux vcm_aux vdd 0 bias
 .ic v(xrx.thr)={thr_start}
 
 .control
-* The decision needs no more than the simulator's usual accuracy. A relative tolerance
-* of 1e-3 and a truncation-error factor of 20 (7 by default) run the LO transients in
-* 0.6 of the time that 1e-4 takes. They are set after every reset, which reads the
-* options of the netlist again.
+* The decision needs no more than the simulator's usual accuracy, and a relative
+* tolerance of 1e-3 runs the LO transients in three quarters of the time that 1e-4
+* takes. Set it after every reset, which reads the options of the netlist again.
 save v(xrx.vga_p) v(xrx.vga_n)
 
 * 1: the VGA output amplitude of this corner, by Fourier integrals over one IF period of a
@@ -64,7 +63,7 @@ save v(xrx.vga_p) v(xrx.vga_n)
 echo "decode: run 1 of 3, VGA output amplitude (0.7 us with the LO running)"
 alterparam steady=1
 reset
-option reltol=1e-3 trtol=20
+option reltol=1e-3
 tran 10p 0.7u 0 10p
 let vout = v(xrx.vga_p) - v(xrx.vga_n)
 let vsin = vout * sin(6.283185307 * 2e6 * time)
@@ -83,7 +82,7 @@ alterparam t_lo=1
 alterparam rf_on=0
 alterparam aux_peak=$&aux
 reset
-option reltol=1e-3 trtol=20
+option reltol=1e-3
 save v(thr_aux)
 tran 10n 50u 0 10n
 let thr_level = v(thr_aux)[length(v(thr_aux))-1]
@@ -97,7 +96,7 @@ alterparam rf_on=1
 alterparam aux_peak=0
 alterparam thr_start=$&thr_level
 reset
-option reltol=1e-3 trtol=20
+option reltol=1e-3
 save v(data)
 tran 10p 4.3u 0 10p
 set wr_singlescale

@@ -38,8 +38,8 @@ vg0 gain0 0 {vdd}
 * The threshold starts from its no-signal level, the operating point.
 .control
 echo "decode8: run 1 of 1, the burst (8.3 us with the LO running)"
-* usual accuracy and truncation-error factor, as in the decode bench
-option reltol=1e-3 trtol=20
+* usual accuracy, as in the decode bench
+option reltol=1e-3
 save v(data)
 tran 10p 8.3u 0 10p
 set wr_singlescale

@@ -119,12 +119,12 @@ def tone_over_trend(time, values, frequency, start, window_period, periods=None,
         raise MeasurementError(f"trend order {order!r} is not 0, 1, 2 or 3")
     begin, end = window_bounds(time, start, window_period, periods)
 
-    # Even grid over the window, so that every stretch of time weighs the same
+    # Resample evenly, so that every stretch of time weighs the same
     grid = np.linspace(begin, end, FIT_POINTS + 1)
     signal = np.interp(grid, time, values)
     phase = 2 * np.pi * frequency * grid
     centred = (grid - 0.5 * (begin + end)) / (end - begin)
-    # The tone's harmonics are fitted too, since over a window they are not orthogonal to the trend
+    # Fit the harmonics too, since over one window they are not orthogonal to the trend
     columns = [centred**power for power in range(order + 1)]
     for harmonic in range(1, FIT_HARMONICS + 1):
         columns += [np.cos(harmonic * phase), np.sin(harmonic * phase)]

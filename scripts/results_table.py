@@ -1,14 +1,12 @@
-"""Print the README's table of results from the run folders of two signoff runs.
-
-python3 scripts/results_table.py EXTRACTED_FOLDER SCHEMATIC_FOLDER
-reads spec/values.csv of each (signoff run or signoff sim) and prints one markdown row
-for each row of the specification, with schematic / extracted figures at each corner.
-A row or corner that a folder does not hold is printed as a dash.
-"""
+"""Table of results for the README."""
 
 import csv
 import sys
 from pathlib import Path
+
+USAGE = """usage: python3 scripts/results_table.py EXTRACTED_FOLDER SCHEMATIC_FOLDER
+Prints a markdown row for each row of the specification, with the schematic and extracted
+figures at each corner, from spec/values.csv of each folder. A figure a folder lacks is a dash."""
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 
@@ -55,7 +53,7 @@ def shown(values, row, corner, digits):
 
 def main(arguments):
     if len(arguments) != 2:
-        raise SystemExit(__doc__.strip())
+        raise SystemExit(USAGE)
     extracted, schematic = read_values(arguments[0]), read_values(arguments[1])
     print("| Row | Limit | " + " | ".join(f"{corner} (sch / ext)" for corner in CORNERS) + " |")
     print("|---|---|" + "---|" * len(CORNERS))

@@ -1,14 +1,13 @@
-"""Mean and spread of figures over the mismatch samples of a signoff sim run.
-
-python3 scripts/sample_stats.py FOLDER BENCH CORNER COUNT FIGURE [FIGURE ...]
-reads the figures ("name = number") that each sample's run and post printed under
-FOLDER/spec/BENCH/CORNER_sample_*, and fails unless there are COUNT samples and each has every figure.
-"""
+"""Mismatch sample statistics."""
 
 import re
 import statistics
 import sys
 from pathlib import Path
+
+USAGE = """usage: python3 scripts/sample_stats.py FOLDER BENCH CORNER COUNT FIGURE [FIGURE ...]
+Reads the figures (name = number) that each sample's run and post printed under
+FOLDER/spec/BENCH/CORNER_sample_*, and fails unless there are COUNT samples and each has every figure."""
 
 
 def sample_figures(folder, bench, corner, count, names):
@@ -29,7 +28,7 @@ def sample_figures(folder, bench, corner, count, names):
 
 def main(arguments):
     if len(arguments) < 5:
-        raise SystemExit(__doc__.strip())
+        raise SystemExit(USAGE)
     folder, bench, corner, count, *names = arguments
     count = int(count)
     if count < 2:

@@ -17,6 +17,8 @@ The transient's step is set by the LO's 20 ps edges, not by the step cap or by t
 | reltol 1e-3 | 83 | 3.9 mV of 43 mV rms |
 | reltol 1e-3 and trtol 20 (ngspice's truncation-error factor, 7 by default) | 68 | 2.1 mV of 43 mV rms |
 
-The gain read from the 1.5 us deck moved by 0.15 dB or less with either step cap. The decode and decode8 benches now run with reltol 1e-3 and trtol 20 in every transient, set after each reset because a reset reads the netlist's options again. The bit decision compares the envelope with its threshold over the middle half of each bit, where a few percent of amplitude moves nothing.
+The gain read from the 1.5 us deck moved by 0.15 dB or less with either step cap.
+
+With reltol 1e-3 and trtol 20 in every transient, `make decode8` at tt stopped at 7.63 us of its 8.3 us with ngspice's "Timestep too small" (trouble with node vg0#branch), after 31 minutes on a shared machine. A looser truncation error lets the step grow into the comparator's regenerative edge, where Newton's iterations then fail. The decode benches keep reltol 1e-3 with the default trtol, set after each reset because a reset reads the netlist's options again, and the seven decode runs stay at about 20 minutes of CPU each.
 
 Seen in copies of the frontend deck from `signoff sim signoff/rx.toml frontend --corner tt` (run folder build/ext_tt), run side by side with other work on the machine.
