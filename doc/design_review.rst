@@ -55,3 +55,61 @@ The plan was reviewed by reading it against the specification before any design 
      - Medium
      - The decode deck first measures this corner's VGA amplitude, then runs a replica demodulator on repeated 1011 at that amplitude for 50 us, and starts the threshold from the level it reached.
      - ``decode`` at every corner
+
+Review of the first landing
+---------------------------
+
+The first landing was reviewed by reading its netlists, benches, measurement code and sign-off configuration, with a few runs of its own benches. Its seven findings, and two lesser points, are below, with what was done and the run that covers each. Figures in the fix column name their run: run A is the whole ``signoff run signoff/rx.toml`` of @RUN_A@ with the core extracted; the crossings are ``runs/crossings.txt`` and the mismatch runs ``runs/mismatch.txt``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - The noise figure was estimated with the mixer's switches held, so the TIA inputs saw about 20 kohm at the IF instead of the running mixer's 760 ohm, and the op-amp's voltage noise, mostly from its first-stage nfet loads, was gained about 27 times without being counted. With the running mixer's impedance the first landing read 19.5 dB at tt.
+     - High
+     - The ``nf`` bench runs a second core with its LO running and its IF ports driven at 2 MHz, measures the IF impedance at its own corner and places it, noiseless, across the TIA inputs for the IF ``.noise``; its post prints that impedance. The TIA has its own low-noise op-amp (pfet input pair with more current, long low-gm loads). @NF_FIX@
+     - ``nf`` at every corner (run A); known-answer tests of the impedance measurement in ``tests/``
+   * - The LNTA's stability factor fell under 1 at a crossing of the slow corner with low passives at 1.62 V and 85 C.
+     - High
+     - LNTA stabilised with its LO quiet (gate padding, output R-C), and ``lnta_stability`` now places the whole drawn core, so mu is judged with its parasitics. At the eight crossings mu is 1.052 or more, least at ss, 1.62 V, 85 C with low passives, and at the four corners @MU_CORNERS@ (run A).
+     - ``lnta_stability`` at every corner (run A) and at the crossings
+   * - The conversion gain fell under 60 dB at the fast corner with low passives at 1.62 V and 85 C.
+     - High
+     - The low-noise TIA's higher loop gain at 2 MHz takes more of the IF current. At the eight crossings the gain is 63.7 dB or more, least at fs, 1.62 V, 85 C, and at the four corners @GAIN_CORNERS@ (run A).
+     - ``frontend`` at every corner (run A) and at the crossings
+   * - The LNTA current was set by a one-finger replica and small servo devices, about 14% sigma by estimate.
+     - Medium
+     - Replica of 1/5 of the LNTA inside its array, servo and mirror devices of 30 um^2 or more, bias mirrors at 4 um length. @MC_FIX@
+     - 30-sample mismatch runs of ``frontend`` and ``lnta_stability`` at tt (``runs/mismatch.txt``); ``decode_mismatch`` (run A)
+   * - The MIM bottom plates on the LNTA gate were not budgeted.
+     - Medium
+     - The series capacitor's bottom plate faces rf and the pfet coupling capacitor's faces pgate, both in the schematic, and the core is signed off on its extraction. @S11_FIX@
+     - ``s11`` and ``lnta_stability`` with the drawn core (run A)
+   * - A false one followed every LO start, and the decode figure read one instant a bit.
+     - Medium
+     - Both LO phases are held high while the LO is stopped, so its start is common mode. The decode post counts a one before the burst, or a change of level inside a bit's middle half, as an error, and the burst starts 0.2 us after the LO.
+     - ``decode`` (run A); tests of a clean record, a glitch inside a bit and a false one before the burst
+   * - The LNTA bias servo's stability was not shown.
+     - Medium
+     - ``servo_loop`` opens the servo loop by Tian's method on the schematic core parts and gives loop gain and phase margin for the row ``servo_stability``. Phase margin @SERVO_CORNERS@ at the corners (run A), and 109.4 degrees or more at the passive crossings.
+     - ``servo_loop`` at every corner (run A) and at the crossings
+   * - Lesser point: the front-end DFT window lay in the VGA's coupling tail.
+     - Low
+     - The post compares two IF periods and fails on more than 0.1 dB between them. With the drawn core, the LO's start leaves a decaying offset of about 36 mV at the VGA output at tt, so each window is now fitted with a second-order trend, the tone and its harmonics.
+     - ``frontend`` at every corner (run A); known-answer tests with a decaying offset
+   * - Lesser point: the decode deck's replica demodulator draws its own mismatch, so its threshold start differs from the chain's by about 1 mV.
+     - Low
+     - Accepted. The threshold then settles towards the chain's own level over the burst, and the three mismatch samples decode.
+     - ``decode_mismatch`` (run A)
+   * - Found here: the loop benches read the phase at unity gain as it was printed, so a loop whose phase had turned by a whole turn looked stable.
+     - Medium
+     - The margin is referred to the loop's low-frequency phase and wrapped, and a planted fault with the TIA's Miller capacitors crossed must fail ``tia_stability``.
+     - ``tia_loop`` and ``vga_loop`` at every corner (run A); fault ``tia_miller_crossed``
+   * - Found here: the extracted core ran two to three times slower than the schematic, from one transistor a finger.
+     - Medium
+     - The core is signed off on Magic's extraction with the parallel fingers of each transistor merged, every wiring capacitor kept (``make extracted``).
+     - ``pex`` and ``lvs`` of ``signoff/core.toml``; ``tests/test_merge_fingers.py``

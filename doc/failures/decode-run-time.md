@@ -1,6 +1,6 @@
 # Decode run time
 
-The locked rows run the whole-chain decode seven times in one `signoff run`: at the four corners, and in three mismatch samples at ss_cold. At about 20 minutes of CPU each with a relative tolerance of 1e-3, the decode runs alone took about 140 of the run's CPU minutes, against about 180 for the whole run.
+The locked rows run the whole-chain decode seven times in one `signoff run`: at the four corners, and in three mismatch samples at ss_cold. At about 20 minutes of CPU each with a relative tolerance of 1e-3, the decode runs alone take about 140 CPU minutes, against a budget of about 180 for the whole run.
 
 The transient's step is set by the LO's 20 ps edges, not by the step cap or by the sources' breakpoints. Copies of the frontend deck at tt with the extracted core, run with the settings that `signoff sim` writes, gave:
 
@@ -19,6 +19,6 @@ The transient's step is set by the LO's 20 ps edges, not by the step cap or by t
 
 The gain read from the 1.5 us deck moved by 0.15 dB or less with either step cap.
 
-With reltol 1e-3 and trtol 20 in every transient, `make decode8` at tt stopped at 7.63 us of its 8.3 us with ngspice's "Timestep too small" (trouble with node vg0#branch), after 31 minutes on a shared machine. A looser truncation error lets the step grow into the comparator's regenerative edge, where Newton's iterations then fail. The decode benches keep reltol 1e-3 with the default trtol, set after each reset because a reset reads the netlist's options again, and the seven decode runs stay at about 20 minutes of CPU each.
+With reltol 1e-3 and trtol 20 in every transient, `make decode8` at tt stopped at 7.63 us of its 8.3 us with ngspice's "Timestep too small" (trouble with node vg0#branch), after 31 minutes on a shared machine. The step was not traced further; a looser truncation-error check letting the step grow into a fast edge, where Newton's iterations then fail, is the likely cause. The decode benches keep reltol 1e-3 with the default trtol, set after each reset because a reset reads the netlist's options again, and the seven decode runs stay at about 20 minutes of CPU each.
 
 Seen in copies of the frontend deck from `signoff sim signoff/rx.toml frontend --corner tt` (run folder build/ext_tt), run side by side with other work on the machine.
