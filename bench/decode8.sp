@@ -27,8 +27,12 @@ rsrc src rf_in 50
 
 * LO through 50 ohm, both phases high while stopped
 * The LO starts at 0 and the burst 0.2 us later, once the switch gate bias has settled.
-vlop lo_p_src 0 pulse({vdd} 0 {0.5/f_lo} {t_edge} {t_edge} {0.5/f_lo-t_edge} {1/f_lo})
+* lo_p is the complement of lo_n, so that the two share one set of breakpoints. With
+* two pulse sources, this transient stopped at 7.63 us with a time step of 1e-23 s.
+* The parking pulse holds lo_p high until lo_n has fallen.
 vlon lo_n_src 0 pulse({vdd} 0 0 {t_edge} {t_edge} {0.5/f_lo-t_edge} {1/f_lo})
+vlopark lo_park 0 pulse({vdd} 0 0 {t_edge} {t_edge} 1 2)
+blop lo_p_src 0 v = {vdd} - v(lo_n_src) + v(lo_park)
 rlop lo_p_src lo_p 50
 rlon lo_n_src lo_n 50
 

@@ -54,8 +54,16 @@ xcore_run rf_run ifr_p ifr_n lor_p lor_n ib_run vdd 0 core
 xl1_run rf_in_run rf_run coil_q12 l=7.6n
 rsrc_run rf_in_run 0 50
 xbias_run ib_run vdd vdd vdd vdd vcm_run vdd 0 bias
-vlop lor_p_src 0 pulse({vdd} 0 {0.5/f_lo} {t_edge} {t_edge} {0.5/f_lo-t_edge} {1/f_lo})
-vlon lor_n_src 0 pulse({vdd} 0 0 {t_edge} {t_edge} {0.5/f_lo-t_edge} {1/f_lo})
+* LO of 20 ps edges as behavioural trapezoids, which set no breakpoints
+* With pulse sources, this transient stopped at an LO edge with a time step of 1e-23 s
+* at ss_hot and ff_hot, whichever way the two phases were built. lo_p is the
+* complement of lo_n, held high by the parking ramp until lo_n has fallen.
+.param cycle_edge={t_edge*f_lo}
+blon lor_n_src 0 v = {vdd} * ((time*{f_lo} - floor(time*{f_lo})) < 0.5
++ ? max(0, 1 - (time*{f_lo} - floor(time*{f_lo})) / {cycle_edge})
++ : min(1, ((time*{f_lo} - floor(time*{f_lo})) - 0.5) / {cycle_edge}))
+blorpark lor_park 0 v = {vdd} * max(0, 1 - time / {t_edge})
+blop lor_p_src 0 v = {vdd} - v(lor_n_src) + v(lor_park)
 rlop_run lor_p_src lor_p 50
 rlon_run lor_n_src lor_n 50
 vdrive_p drive_p 0 dc {0.37*vdd} sin({0.37*vdd} 1m {f_if})

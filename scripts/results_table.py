@@ -4,9 +4,10 @@ import csv
 import sys
 from pathlib import Path
 
-USAGE = """usage: python3 scripts/results_table.py EXTRACTED_FOLDER SCHEMATIC_FOLDER
+USAGE = """usage: python3 scripts/results_table.py EXTRACTED_FOLDERS SCHEMATIC_FOLDERS
 Prints a markdown row for each row of the specification, with the schematic and extracted
-figures at each corner, from spec/values.csv of each folder. A figure a folder lacks is a dash."""
+figures at each corner, from spec/values.csv of each folder. Folders are separated by commas, and a
+later one's figures replace an earlier one's. A figure that no folder holds is a dash."""
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 
@@ -29,26 +30,37 @@ ROWS = [
 ]
 
 
-def read_values(folder):
-    """Values by (row, where) from a run folder's spec/values.csv."""
-    path = Path(folder) / "spec" / "values.csv"
-    if not path.exists():
-        raise SystemExit(f"results_table: {path} does not exist")
+def read_values(folders):
+    """Values by (row, corner) from the spec/values.csv of comma-separated run folders.
+
+    A row's figures at a corner in a later folder replace those of an earlier one.
+    """
     values = {}
-    with open(path, newline="") as handle:
-        for record in csv.DictReader(handle):
-            values.setdefault((record["row"], record["where"]), []).append(float(record["value"]))
+    for folder in folders.split(","):
+        path = Path(folder) / "spec" / "values.csv"
+        if not path.exists():
+            raise SystemExit(f"results_table: {path} does not exist")
+        found = {}
+        with open(path, newline="") as handle:
+            for record in csv.DictReader(handle):
+                corner = record["where"].replace(",", " ").split()[0]
+                found.setdefault((record["row"], corner), []).append(float(record["value"]))
+        values.update(found)
     return values
 
 
 def shown(values, row, corner, digits):
     """The figure of a row at a corner; for sampled rows, the worst sample or the statistic."""
-    found = [value for (name, where), items in values.items() if name == row and where.split()[0] == corner
-             for value in items]
+    found = values.get((row, corner), [])
     if not found:
         return "-"
     worst = max(found) if row in ("decode", "decode_mismatch") else found[0]
     return f"{worst:.{digits}f}"
+
+
+# Rows whose benches hold no drawn part, so that one figure serves both columns
+UNDRAWN = {"threshold_spread", "tia_stability", "tia_cm_stability", "vga_stability", "vga_cm_stability",
+           "servo_stability"}
 
 
 def main(arguments):
@@ -58,7 +70,11 @@ def main(arguments):
     print("| Row | Limit | " + " | ".join(f"{corner} (sch / ext)" for corner in CORNERS) + " |")
     print("|---|---|" + "---|" * len(CORNERS))
     for row, words, limit, digits in ROWS:
-        cells = [f"{shown(schematic, row, corner, digits)} / {shown(extracted, row, corner, digits)}" for corner in CORNERS]
+        if row in UNDRAWN:
+            cells = [shown(extracted, row, corner, digits) for corner in CORNERS]
+        else:
+            cells = [f"{shown(schematic, row, corner, digits)} / {shown(extracted, row, corner, digits)}"
+                     for corner in CORNERS]
         print(f"| {words} | {limit} | " + " | ".join(cells) + " |")
 
 

@@ -19,6 +19,6 @@ The transient's step is set by the LO's 20 ps edges, not by the step cap or by t
 
 The gain read from the 1.5 us deck moved by 0.15 dB or less with either step cap.
 
-With reltol 1e-3 and trtol 20 in every transient, `make decode8` at tt stopped at 7.63 us of its 8.3 us with ngspice's "Timestep too small" (trouble with node vg0#branch), after 31 minutes on a shared machine. The step was not traced further; a looser truncation-error check letting the step grow into a fast edge, where Newton's iterations then fail, is the likely cause. The decode benches keep reltol 1e-3 with the default trtol, set after each reset because a reset reads the netlist's options again, and the seven decode runs stay at about 20 minutes of CPU each.
+A trtol of 20 was tried in the decode benches and taken out again. `make decode8` at tt stopped at 7.63 us of its 8.3 us with ngspice's "Timestep too small" while it was in, and stopped at the same instant when it ran again with reltol 1e-3 alone, so the setting was not the cause (see lo-edge-timestep.md). It was left out all the same, because the corner and mismatch runs of the decode had been made with reltol 1e-3 alone. The decode benches keep reltol 1e-3, set after each reset because a reset reads the netlist's options again, and each of the seven decode runs takes about 20 minutes of CPU.
 
 Seen in copies of the frontend deck from `signoff sim signoff/rx.toml frontend --corner tt` (run folder build/ext_tt), run side by side with other work on the machine.
