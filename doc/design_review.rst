@@ -59,7 +59,7 @@ The plan was reviewed by reading it against the specification before any design 
 Review of the first landing
 ---------------------------
 
-The first landing was reviewed by reading its netlists, benches, measurement code and sign-off configuration, with a few runs of its own benches. Its seven findings, and two lesser points, are below, with what was done and the run that covers each. Figures in the fix column name their run: run A is the whole ``signoff run signoff/rx.toml`` of @RUN_A@ with the core extracted; the crossings are ``runs/crossings.txt`` and the mismatch runs ``runs/mismatch.txt``.
+The review of the first landing read its netlists, benches, measurement code and sign-off configuration, and made a few runs of its own benches. Its seven findings, and two lesser points, are below, with what was done and the run that covers each. Figures in the fix column name their run: run A is the whole ``signoff run signoff/rx.toml`` of 2026-12-23 on commit 5a2fa48 with the core extracted, and run C its ``nf`` bench at the four corners after that bench's LO was changed (both in the README, under Results); the crossings are ``runs/crossings.txt`` and the mismatch runs ``runs/mismatch.txt``.
 
 .. list-table::
    :header-rows: 1
@@ -71,23 +71,23 @@ The first landing was reviewed by reading its netlists, benches, measurement cod
      - Test or run
    * - The noise figure was estimated with the mixer's switches held, so the TIA inputs saw about 20 kohm at the IF instead of the running mixer's 760 ohm, and the op-amp's voltage noise, mostly from its first-stage nfet loads, was gained about 27 times without being counted. With the running mixer's impedance the first landing read 19.5 dB at tt.
      - High
-     - The ``nf`` bench runs a second core with its LO running and its IF ports driven at 2 MHz, measures the IF impedance at its own corner and places it, noiseless, across the TIA inputs for the IF ``.noise``; its post prints that impedance. The TIA has its own low-noise op-amp (pfet input pair with more current, long low-gm loads). @NF_FIX@
+     - The ``nf`` bench runs a second core with its LO running and its IF ports driven at 2 MHz, measures the IF impedance at its own corner and places it, noiseless, across the TIA inputs for the IF ``.noise``; its post prints that impedance. The TIA has its own low-noise op-amp (pfet input pair with more current, long low-gm loads). With the core extracted, the estimate is 9.35, 9.77, 11.08 and 9.39 dB at tt, ss_cold, ss_hot and ff_hot (run C), against the 13 dB limit; 11.08 dB at ss_hot is above the 11 dB design target and stands in ``signoff/pending``.
      - ``nf`` at every corner (run A); known-answer tests of the impedance measurement in ``tests/``
    * - The LNTA's stability factor fell under 1 at a crossing of the slow corner with low passives at 1.62 V and 85 C.
      - High
-     - LNTA stabilised with its LO quiet (gate padding, output R-C), and ``lnta_stability`` now places the whole drawn core, so mu is judged with its parasitics. At the eight crossings mu is 1.052 or more, least at ss, 1.62 V, 85 C with low passives, and at the four corners @MU_CORNERS@ (run A).
+     - LNTA stabilised with its LO quiet (gate padding, output R-C), and ``lnta_stability`` now places the whole drawn core, so mu is judged with its parasitics. At the eight crossings mu is 1.052 or more, least at ss, 1.62 V, 85 C with low passives, and at the four corners 1.062 or more (run A).
      - ``lnta_stability`` at every corner (run A) and at the crossings
    * - The conversion gain fell under 60 dB at the fast corner with low passives at 1.62 V and 85 C.
      - High
-     - The low-noise TIA's higher loop gain at 2 MHz takes more of the IF current. At the eight crossings the gain is 63.7 dB or more, least at fs, 1.62 V, 85 C, and at the four corners @GAIN_CORNERS@ (run A).
+     - The low-noise TIA's higher loop gain at 2 MHz takes more of the IF current. At the eight crossings the gain is 63.7 dB or more, least at fs, 1.62 V, 85 C, and at the four corners 64.3 dB or more (run A).
      - ``frontend`` at every corner (run A) and at the crossings
    * - The LNTA current was set by a one-finger replica and small servo devices, about 14% sigma by estimate.
      - Medium
-     - Replica of 1/5 of the LNTA inside its array, servo and mirror devices of 30 um^2 or more, bias mirrors at 4 um length. @MC_FIX@
+     - Replica of 1/5 of the LNTA inside its array, servo and mirror devices of 30 um^2 or more, bias mirrors at 4 um length. Over 30 fixed-seed samples at tt with the drawn core, the gain is 66.40 dB with a sigma of 0.42 dB (least 65.74), mu is 1.091 with a sigma of 0.0024 (least 1.086), and the core current is 1.42 mA with a sigma of 7.3%.
      - 30-sample mismatch runs of ``frontend`` and ``lnta_stability`` at tt (``runs/mismatch.txt``); ``decode_mismatch`` (run A)
    * - The MIM bottom plates on the LNTA gate were not budgeted.
      - Medium
-     - The series capacitor's bottom plate faces rf and the pfet coupling capacitor's faces pgate, both in the schematic, and the core is signed off on its extraction. @S11_FIX@
+     - The series capacitor's bottom plate faces rf and the pfet coupling capacitor's faces pgate, both in the schematic, and the core is signed off on its extraction. With the core extracted, S11 is -13.9 dB or better at the four corners (run A), and mu 1.062 or more.
      - ``s11`` and ``lnta_stability`` with the drawn core (run A)
    * - A false one followed every LO start, and the decode figure read one instant a bit.
      - Medium
@@ -95,7 +95,7 @@ The first landing was reviewed by reading its netlists, benches, measurement cod
      - ``decode`` (run A); tests of a clean record, a glitch inside a bit and a false one before the burst
    * - The LNTA bias servo's stability was not shown.
      - Medium
-     - ``servo_loop`` opens the servo loop by Tian's method on the schematic core parts and gives loop gain and phase margin for the row ``servo_stability``. Phase margin @SERVO_CORNERS@ at the corners (run A), and 109.4 degrees or more at the passive crossings.
+     - ``servo_loop`` opens the servo loop by Tian's method on the schematic core parts and gives loop gain and phase margin for the row ``servo_stability``. Phase margin of 110.0 degrees or more at the corners (run A), and 109.4 degrees or more at the passive crossings.
      - ``servo_loop`` at every corner (run A) and at the crossings
    * - Lesser point: the front-end DFT window lay in the VGA's coupling tail.
      - Low

@@ -1,37 +1,50 @@
 # fukuro-rx
 
-fukuro-rx is a 2.44 GHz low-IF OOK wake-up receiver IP for the always-on path of a sensor-node radio on SKY130 (sky130A). It is designed at transistor level in ngspice. The antenna pin drives a series L-C match into a current-reuse resistive-feedback LNTA, whose output current a single-balanced passive mixer commutates into a fully differential TIA. An AC-coupled VGA with static gain pins follows, and a full-wave envelope detector and comparator, whose threshold is a low-pass copy of the envelope, turn the 1 Mb/s OOK burst into bits.
+fukuro-rx is a 2.44 GHz low-IF OOK wake-up receiver IP for the always-on path of a sensor-node radio on SKY130 (sky130A). It is designed at transistor level in ngspice. The antenna pin drives a series L-C match into a current-reuse resistive-feedback LNTA, whose output current a single-balanced passive mixer commutates into a fully differential TIA. An AC-coupled VGA with static gain pins follows, and a full-wave envelope detector and comparator, whose threshold is a low-pass copy of the envelope, turn the 1 Mb/s OOK burst into bits. The RF core (the LNTA with its bias replica and servo, the switch pair and their capacitors and resistors) is drawn, and every row is judged with that core extracted; the IF chain is simulated from its schematic with wire-load estimates.
 
 ```
  rf_in --L1(Q=12)--C1--+--[LNTA nfet/pfet, R_F]--Cc--[switch pair]==[TIA]==Cin--[VGA]==[envelope]--[comparator]-- data
                        |                               lo_p lo_n            gain1 gain0    |   thr (low-pass copy)
                   pfet gate bias (replica servo)                                          
- bias: constant-gm reference with start-up, V_CM = 0.37 vdd     core (drawn later): LNTA, switch pair, their bias
+ bias: constant-gm reference with start-up, V_CM = 0.37 vdd     drawn core: C1, LNTA, replica and servo, Cc, switch pair
 ```
 
 RF is 2.440 GHz, the LO 2.438 GHz (low side, from the chip or the bench), IF 2 MHz. Supply is 1.62 to 1.98 V, temperature -40 to 85 C.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, since no layout is drawn yet. The figures come from `signoff run signoff/rx.toml` (run A, 2026-12-22, 23 min on 8 cores, 122 min of CPU) and, for the decode rows, from the same `signoff run` made by `.ci/run` on a clean clone of the final commit (run B, 2026-12-22). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors at their slow and fast corners.
+Every row of the specification is judged with the core drawn and extracted: Magic's netlist of the core, with the parallel fingers of each transistor merged, in place of its schematic. The IF chain is simulated from its schematic with wire-load estimates. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors at their slow and fast corners. Each cell below gives the schematic figure, then the extracted one.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Run |
-|---|---|---|---|---|---|---|
-| Conversion gain, maximum gain (dB) | at least 60 | 63.1 | 61.2 | 61.5 | 62.8 | A, schematic |
-| S11, worst of nine tones 2.400 to 2.484 GHz (dB) | at most -10 | -16.9 | -19.6 | -19.5 | -15.5 | A, schematic |
-| Noise figure estimate (dB) | at most 13 (stretch 10) | 8.3 | 9.1 | 9.9 | 8.3 | A, schematic |
-| Supply current, LO running (mA) | at most 3.0 at tt | 1.72 | | | | A, schematic |
-| Bit errors, -70 dBm 1011 | 0 | 0 (1011) | 0 (1011) | 0 (1011) | 0 (1011) | B and `make corners` (runs/corners.txt), schematic |
-| Comparator threshold, 1 sigma of 30 samples (mV) | at most 5 at ss_cold | | 2.39 (mean 19.95) | | | A, schematic |
-| LNTA stability factor mu, 0.1 to 10 GHz | at least 1 | 1.063 | 1.040 | 1.023 | 1.162 | A, schematic |
-| TIA phase margin, differential / common mode (deg) | at least 45 | 59.5 / 73.8 | 64.5 / 78.7 | 61.0 / 75.7 | 55.8 / 70.1 | A, schematic |
-| VGA phase margin, worst step, differential / common mode (deg) | at least 45 | 79.8 / 73.3 | 87.9 / 78.6 | 82.5 / 75.7 | 73.0 / 68.8 | A, schematic |
-| Start-up from a dead supply, bias, LNTA, TIA, VGA and envelope levels (us) | at most 10 | 4.9 | 5.9 | 5.8 | 3.6 | A, schematic |
-| Model BER at -74 dBm, model gain error, model IIP3 | | not built | | | | |
+| Row | Limit | tt (sch / ext) | ss_cold (sch / ext) | ss_hot (sch / ext) | ff_hot (sch / ext) |
+|---|---|---|---|---|---|
+| Conversion gain, maximum gain (dB) | at least 60 | 67.4 / 66.3 | 65.7 / 64.3 | 66.3 / 64.8 | 67.4 / 66.7 |
+| S11, worst of nine tones 2.400 to 2.484 GHz (dB) | at most -10 | -11.1 / -15.7 | -14.5 / -13.9 | -14.2 / -14.0 | -9.3 / -18.5 |
+| Noise figure estimate, running mixer (dB) | at most 13 (stretch 10) | 8.52 / 9.35 | 8.68 / 9.77 | 9.94 / 11.08 | 8.76 / 9.39 |
+| Supply current, LO running (mA) | at most 3.0 at tt | 2.40 / 2.40 | - / - | - / - | - / - |
+| Bit errors, -70 dBm 1011 | 0 | - / 0 | - / 0 | - / 0 | - / 0 |
+| Bit errors, -70 dBm 1011, three mismatch samples | 0 at ss_cold | - / - | - / 0 | - / - | - / - |
+| Comparator threshold, 1 sigma of 30 samples (mV) | at most 5 at ss_cold | - | 2.39 | - | - |
+| LNTA stability factor mu, 0.1 to 10 GHz | at least 1 | 1.158 / 1.092 | 1.120 / 1.071 | 1.108 / 1.062 | 1.270 / 1.161 |
+| TIA phase margin, differential (deg) | at least 45 | 62.7 | 63.0 | 62.4 | 62.0 |
+| TIA phase margin, common mode (deg) | at least 45 | 61.3 | 59.3 | 61.9 | 63.3 |
+| VGA phase margin, worst step, differential (deg) | at least 45 | 79.0 | 83.4 | 81.0 | 74.4 |
+| VGA phase margin, worst step, common mode (deg) | at least 45 | 70.8 | 72.5 | 72.4 | 68.9 |
+| LNTA bias servo phase margin (deg) | at least 45 | 111.8 | 113.1 | 112.3 | 110.0 |
+| Start-up from a dead supply (us) | at most 10 | 6.44 / 6.44 | 7.56 / 7.55 | 7.47 / 7.46 | 5.56 / 5.56 |
 
-`make mc VDD=1.62 SEED=7` (tt process, 1.62 V, two mismatch samples and the plain run, `runs/mc.txt`) also decodes 1011 with no error. `make decode8` has not been run to the end yet. The noise figure meets the 10 dB stretch row at every corner, by 0.1 dB at ss_hot. The gain is above the limit everywhere but 1.8 dB short of the 63 dB design target at ss_cold. What is not met or not built is listed in `signoff/pending`.
+The figures come from these runs, all of 2026-12-23:
+- Run A, extracted: `signoff run signoff/core.toml` on commit 2a768f7 (SIGNOFF PASS) and `signoff run signoff/rx.toml` on commit 5a2fa48, which has the same core. Its `nf` runs at ss_hot and ff_hot stopped with ngspice's "Timestep too small" at an LO edge (`doc/failures/lo-edge-timestep.md`).
+- Run C, extracted: `signoff sim signoff/rx.toml nf --corner tt,ss_cold,ss_hot,ff_hot` on commit 90685ea, after the `nf` bench's running LO became a behavioural trapezoid. The noise figures in the table come from it. It reads the running mixer's IF impedance as 709, 867, 888 and 618 ohm at tt, ss_cold, ss_hot and ff_hot.
+- Run S, schematic: `signoff sim signoff/rx.toml frontend s11 nf lnta_stability supply startup --schematic --samples 0` on the benches of run A, with the `nf` bench's earlier pulse-source LO, which ran to its end at every corner on the schematic. The decode was not run on the schematic with the present circuit. The loop, threshold and servo benches hold no drawn part, so one figure stands for both.
 
-The S11 of every corner (run A) and the decoded burst at tt (run B) are plotted in `doc/plots/s11.png` and `doc/plots/decode_tt.png`, which `doc/plots/make_plots.py` generates from the run folders.
+The drawn core costs 0.7 to 1.5 dB of gain and 0.6 to 1.1 dB of noise figure, mostly through the wiring capacitance on the LNTA output (`doc/failures/extracted-lnta-gain.md`). The input match was set with that wiring and the MIM bottom plates in place, so the schematic alone reads S11 of -9.3 dB at ff_hot, where the drawn core reads -18.5 dB. The noise figure meets the limit everywhere, but at ss_hot it is 0.08 dB above the 11 dB design target that the BER row at -74 dBm needs, and it misses the 10 dB stretch row there. Both stand in `signoff/pending`.
+
+Further runs, each recorded in `runs/` with its command:
+- `make crossings` (runs/crossings.txt): each block's shortest bench at ss, 1.62 V, -40 C and 85 C with low resistors and capacitors; ff at 1.62 V, 85 C low; ff at 1.98 V, -40 C high; and sf and fs at 1.62 V, -40 C and 85 C for the op-amps, the comparator and the front end. Every row holds there. The least figures are a gain of 63.7 dB (fs, 85 C), mu of 1.052 (ss, 85 C, low), an S11 of -13.0 dB (ff, -40 C, high), a noise figure of 9.86 dB (ff, 1.62 V, 85 C, low), TIA margins of 59.1 and 52.6 degrees, and a start-up of 7.67 us.
+- `make mismatch` (runs/mismatch.txt): 30 fixed-seed mismatch samples at tt with the drawn core. The gain is 66.40 dB with a sigma of 0.42 dB (mean less 3 sigma 65.15 dB), mu is 1.091 with a sigma of 0.0024 (mean less 3 sigma 1.084), and the core current is 1.42 mA with a sigma of 0.10 mA.
+- `make decode8` (runs/decode8.txt): 10110100 with the threshold starting from rest, at tt. It receives 10110100, but the first zero changes level inside its middle half, which counts as one error (`doc/failures/decode8-first-zero.md`, listed in `signoff/pending`).
+
+What is not met or not built is listed in `signoff/pending`. The S11 of every corner and the decoded burst at tt (run A) are plotted in `doc/plots/s11.png` and `doc/plots/decode_tt.png`, which `doc/plots/make_plots.py` generates from the run folders, and the drawn core in `doc/plots/core_layout.png`, which `doc/plots/core_layout.py` draws from the GDS.
 
 ## Ports
 
@@ -44,11 +57,13 @@ The S11 of every corner (run A) and the decoded burst at tt (run B) are plotted 
 | vdd | supply | 1.62 to 1.98 V | |
 | vss | ground | 0 V | substrate and ground |
 
+The coil is a lumped model with a Q of 12 at 2.44 GHz (`circuit/coil.sp`) and sits outside the drawn core.
+
 ## Set-up and use
 
-You need ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 and `signoff`, the sign-off command installed on this machine. `signoff run` judges every row of the specification at every corner; only a last line of SIGNOFF PASS is signed off. Rows that are not met yet are listed, with their figures and reasons, in `signoff/pending`, which CI prints.
+You need ngspice 45, Magic and Netgen, KLayout's Python module, the sky130A PDK under `$PDK_ROOT`, Python 3 and `signoff`, the sign-off command installed on this machine. `signoff run` judges every row of the specification at every corner, and the drawn core's DRC, LVS and extraction; only a last line of SIGNOFF PASS is signed off. Rows that are not met or not built yet are listed, with their figures and reasons, in `signoff/pending`, which CI prints.
 
-On a fresh machine, these two commands do all the set-up. The first runs the whole receiver at the typical corner and prints the bits sent and received, the second runs the tests of the measurement code:
+On a fresh machine, these commands do all the set-up. The first draws and extracts the core, which every simulation of the receiver needs (every target that simulates does so first, in a few seconds), and runs the whole receiver at the typical corner, printing the bits sent and received; the second runs the tests of the measurement code:
 
 ```
 python3 -m pip install -r requirements.txt && make typical
@@ -57,30 +72,46 @@ python3 -m pip install -r requirements.txt && make test
 
 | Target | What it does |
 |---|---|
-| `make typical` | decode of a -70 dBm 1011 burst at tt through `signoff sim` |
+| `make extracted` | draws the core (`layout/core.py`, GDS under `build/gds`), extracts it through `signoff extract` and merges its parallel fingers into `build/extracted/core_merged.spice`; run it after every change to the layout |
+| `make layout` | the above, then DRC, LVS and extraction through `signoff`, the layout picture, and `s11` and `frontend` at tt on the extracted core |
+| `make typical` | decode of a -70 dBm 1011 burst at tt through `signoff sim`, printing each run's progress and the bits |
 | `make corners` | the same decode at tt, ss_cold, ss_hot and ff_hot, recorded in `runs/corners.txt`, failures too |
 | `make mc VDD=1.62 SEED=7` | the same decode over fixed-seed mismatch samples, recorded in `runs/mc.txt` |
+| `make mismatch` | `frontend` and `lnta_stability` at tt over 30 fixed-seed mismatch samples, with mean and 3 sigma, recorded in `runs/mismatch.txt` |
+| `make crossings` | each block's shortest bench at the corner crossings, from a scratch copy, recorded in `runs/crossings.txt` |
 | `make decode8` | 10110100 with the threshold starting from rest, recorded in `runs/decode8.txt` |
 | `make detector` | detector output against amplitude at ss_cold |
 | `make signoff` | `signoff run signoff/rx.toml`, every row at every corner |
-| `make test` | pytest on the measurement code in `fukuro/` |
+| `make test` | pytest on the measurement code in `fukuro/` and the finger merge in `layout/` |
 
-A whole-chain decode takes about 24 minutes at one corner (the wall time of each single-thread decode run in run B, with eight runs sharing the cores), and the whole `signoff run` took 27 minutes on 8 cores in run B, so `make corners` is best left running.
+Run A took 5.1 minutes of wall time and 11.8 minutes of CPU for the core, and 50.5 minutes of wall time and 235 minutes of CPU for the receiver, on 8 cores that it shared with the mismatch, schematic and decode8 runs, so both figures are high. Of the receiver's CPU time, the seven decode runs (four corners and three mismatch samples at ss_cold) took 148 minutes, 20.3 to 22.1 minutes each, `frontend` 36, `nf` 25 (two of its runs stopped early), `s11` 17 and `threshold` 6. These are the user and system times of the ngspice processes, sampled from /proc every 5 s. A whole-chain decode therefore takes about 20 minutes of CPU at one corner, so `make corners` is best left running.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| `circuit/` | one hand-written SPICE subcircuit a block, and the top cell `fukuro_rx` with the coil and the wire load estimates |
+| `circuit/` | one hand-written SPICE subcircuit a block, and the top cell `fukuro_rx` with the coil and the wire-load estimates of the IF chain |
+| `layout/` | `core.py`, the `klayout.db` script that draws the core, and `merge_fingers.py`, which merges the parallel fingers of Magic's extraction |
 | `bench/` | plain ngspice testbenches, one for each row |
-| `fukuro/` | measurement code: tone amplitude by DFT over whole periods, S11 and mu through scikit-rf, the noise figure's Friis combination, bit comparison |
-| `tests/` | pytest tests of the measurement code |
-| `signoff/` | the sign-off configuration, the copy of the locked limits, and the pending list |
-| `doc/` | the design review table and notes on design failures met on the way |
+| `fukuro/` | measurement code: tone amplitude by DFT over whole periods and by a fit over a decaying offset, S11 and mu through scikit-rf, the running mixer's IF impedance and the noise figure's Friis combination, bit decisions over each bit's middle half |
+| `scripts/` | `crossings.sh` (crossing runs from a scratch copy), `follow.py` (progress of long runs), `sample_stats.py` (mean and spread of mismatch samples) |
+| `tests/` | pytest tests, and the planted faults under `tests/faults/` that `signoff` applies to a copy |
+| `signoff/` | the sign-off configurations of the receiver and the core, the copies of the locked limits, and the pending list |
+| `doc/` | the design review table, notes on design failures met on the way, and the plots with their generators |
 | `runs/` | recorded results of the long make targets |
 
 ## Measurement conventions
 
-Conversion gain is the VGA's differential output at the IF over the voltage at a matched 50 ohm antenna pin (half the source EMF), from a -80 dBm transient. S11 comes from nine tones with the LO running, taken as incident and reflected waves by DFT. The noise figure is an estimate, because ngspice has no periodic noise analysis: the LNTA's noise from `.noise` at RF with one switch held, doubled for the image band, plus the IF chain's input-referred noise from `.noise` at 2 MHz, combined through the mixer's 2/pi conversion. Supply current is a transient average with the LO running.
+Conversion gain is the VGA's differential output at the IF over the voltage at a matched 50 ohm antenna pin (half the source EMF), from a -80 dBm transient. The tone is taken over two consecutive IF periods from 0.5 us, which must agree within 0.1 dB; each window is fitted by least squares with the tone, its harmonics and a second-order trend, because the LO's start leaves a decaying offset at the VGA output with the drawn core (see `doc/failures/layout-lo-self-mixing.md`).
 
-While the LO is stopped, both lo_p and lo_n must be held high. The switch gates are AC-coupled, so a stopped LO with one phase high and the other low charges the two couplings to opposite levels, and the start of the LO then unbalances the switches for about 0.1 us and sends a false one to `data`. With both phases high the start is common mode, `data` stays low, and a burst can follow 0.2 us after the LO starts. The decode benches start the burst then, and count any one before the burst as an error.
+S11 comes from nine tones with the LO running, taken as incident and reflected waves by DFT.
+
+The noise figure is an estimate, because ngspice has no periodic noise analysis. The LNTA's noise comes from `.noise` at RF with one switch held, doubled for the image band; the IF chain's from `.noise` at 2 MHz with the running mixer's IF impedance placed, noiseless, across the TIA inputs; the two combine through the mixer's 2/pi conversion. The `nf` bench measures that impedance at its own corner, with a second core in the same deck whose LO runs and whose IF ports are driven with 2 mV differential at 2 MHz, and its post prints it. With the switches held, the TIA inputs see only the coupling capacitor, about 20 kohm at 2 MHz, and the estimate reads about 11 dB better than the running mixer does (`doc/failures/nf-held-switch.md`).
+
+Supply current is a transient average with the LO running.
+
+The LNTA's stability factor mu is taken from 0.1 to 10 GHz on the whole extracted core with its LO pins quiet, port 2 at the LNTA output. The servo's loop gain (`servo_loop`) is opened by Tian's method between the replica and the servo. That needs a probe inside the core, which its flat extraction does not offer, so this bench alone places the core's schematic parts, with wiring estimates on the core's nets and the MIM bottom plates on its ports.
+
+The TIA has its own low-noise op-amp (`circuit/tia_opamp.sp`), a two-stage fully differential Miller amplifier like the VGA's (`circuit/opamp.sp`): an lvt pfet input pair of 800 um at 150 uA a side, first-stage nfet loads degenerated by 1.15 kohm, so that they add about a third to the pair's noise and no flicker, and Miller capacitors set for a gain near 160 at 2 MHz, which leaves the TIA input near 120 ohm against the running mixer's 709 ohm at tt (run C).
+
+While the LO is stopped, both lo_p and lo_n must be held high. The switch gates are AC-coupled, so a stopped LO with one phase high and the other low charges the two couplings to opposite levels, and the start of the LO then unbalances the switches for about 0.1 us and sends a false one to `data`. With both phases high the start is common mode, `data` stays low, and a burst can follow 0.2 us after the LO starts. The decode benches start the burst then, and count as an error any one before the burst and any change of level inside a bit's middle half.

@@ -13,6 +13,6 @@ With the bars on the source side, the output still carried 66 fF to the supplies
 
 The first drawing had 28 nfet and 56 pfet fingers, the present one 20 and 40. Of the gate's 27 fF to vss, 11 fF is the extraction's charge for the top plates of the series and pfet gate capacitors (see MIM area in the extracted wiring capacitance), and 2.3 fF is the plate overlap of the 55 fF gate capacitor. On pgate, about 13 fF is the bottom plate of the pfet gate capacitor, which the schematic places there.
 
-With the present drawing and the first-cut TIA, the conversion gain at tt was 60.78 dB extracted against 62.09 dB on the schematic, a loss of 1.31 dB, from `signoff sim signoff/rx.toml frontend --corner tt` with and without `--schematic` on the same circuit files. The low-noise TIA's input impedance at the IF is much lower than the first cut's, which lowers the impedance that the switches present at the LNTA output, so its wiring capacitance takes less of the current: with it, the loss at tt is @TIA_LOSS@ (@TIA_RUNS@).
+With the present drawing and the first-cut TIA, the conversion gain at tt was 60.78 dB extracted against 62.09 dB on the schematic, a loss of 1.31 dB, from `signoff sim signoff/rx.toml frontend --corner tt` with and without `--schematic` on the same circuit files. The low-noise TIA's input impedance at the IF is much lower than the first cut's, which lowers the impedance that the switches present at the LNTA output, so its wiring capacitance takes less of the current: with it, the loss is 1.1 dB at tt and 0.7 to 1.5 dB over the four corners (runs A and S in the README's results).
 
 Seen in build/extracted/core.spice from `make extracted` and in the runs named above.
