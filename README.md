@@ -84,7 +84,7 @@ python3 -m pip install -r requirements.txt && make test
 | `make signoff` | `signoff run signoff/rx.toml`, every row at every corner |
 | `make test` | pytest on the measurement code in `fukuro/` and the finger merge in `layout/` |
 
-Run A took 5.1 minutes of wall time and 11.8 minutes of CPU for the core, and 50.5 minutes of wall time and 235 minutes of CPU for the receiver, on 8 cores that it shared with the mismatch, schematic and decode8 runs, so both figures are high. Of the receiver's CPU time, the seven decode runs (four corners and three mismatch samples at ss_cold) took 148 minutes, 20.3 to 22.1 minutes each, `frontend` 36, `nf` 25 (two of its runs stopped early), `s11` 17 and `threshold` 6. These are the user and system times of the ngspice processes, sampled from /proc every 5 s. A whole-chain decode therefore takes about 20 minutes of CPU at one corner, so `make corners` is best left running.
+`.ci/run` on a clean clone of commit 5f14499 with an empty HOME (run B, 2026-12-23, alone on 8 cores) took 36.8 minutes of wall time and 246 minutes of CPU, and ended with SIGNOFF PASS for the core and SIGNOFF OPEN for the receiver. Of that CPU time, the seven decode runs (four corners and three mismatch samples at ss_cold) took 144 minutes, 19.3 to 22.2 minutes each, `frontend` 35, `nf` 31, `s11` 16, `threshold` 6, and the core's sign-off 8. These are the user and system times of the ngspice processes, sampled from /proc every 5 s. The whole run is over the CPU budget of about 180 minutes, so a 2-core machine would need about 125 minutes, above CI's 120; this stands in `signoff/pending`. A whole-chain decode takes about 20 minutes of CPU at one corner, so `make corners` is best left running.
 
 ## Layout of the project
 
