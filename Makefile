@@ -14,10 +14,13 @@ RUNS := runs
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: test typical corners mc mismatch decode8 crossings detector signoff gds extracted layout
+.PHONY: test smoke typical corners mc mismatch decode8 model crossings detector signoff gds extracted layout datasheet plots record
 
 test:
 	python3 -m pytest -q tests
+
+smoke: extracted
+	signoff sim $(CONFIG) frontend startup --corner tt -j 2 --out build/smoke
 
 typical: extracted
 	python3 scripts/follow.py --out build/typical signoff sim $(CONFIG) decode --corner tt --samples 0
@@ -45,6 +48,12 @@ mismatch: extracted
 	python3 scripts/sample_stats.py build/mismatch frontend tt 30 gain_db | tee -a $(RUNS)/mismatch.txt
 	python3 scripts/sample_stats.py build/mismatch lnta_stability tt 30 mu_min core_ma | tee -a $(RUNS)/mismatch.txt
 
+model: extracted
+	@mkdir -p $(RUNS)
+	@echo "# make model on commit $$(git describe --always --dirty): the model bench at $(CORNERS), extracted core, then BER and sensitivity yield" > $(RUNS)/model.txt
+	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) -j 4 --out build/model 2>&1 | tee -a $(RUNS)/model.txt
+	python3 -m fukuro.model_report build/model $(RUNS)/model_ber.csv 2>&1 | tee -a $(RUNS)/model.txt
+
 crossings:
 	JOBS=$(JOBS) scripts/crossings.sh
 
@@ -70,3 +79,14 @@ layout: extracted
 	klayout -zz -r doc/plots/core_layout.py
 	@echo "== extracted core at tt: s11 and frontend"
 	signoff sim signoff/rx.toml s11 frontend --corner tt -j 2 --out build/signoff/layout
+
+datasheet:
+	python3 scripts/datasheet.py
+
+plots:
+	python3 doc/plots/make_plots.py $(if $(EXT),--ext "$(EXT)") $(if $(SCH),--sch "$(SCH)") $(if $(MODEL),--model "$(MODEL)") \
+		$(if $(LABEL_EXT),--label-ext "$(LABEL_EXT)") $(if $(LABEL_SCH),--label-sch "$(LABEL_SCH)") \
+		$(if $(LABEL_MODEL),--label-model "$(LABEL_MODEL)") $(PLOTS)
+
+record:
+	python3 scripts/record_run.py $(if $(COMMIT),--commit $(COMMIT)) "$(NAME)" "$(KIND)" "$(FOLDER)" $(COMMAND)

@@ -133,3 +133,34 @@ def tone_over_trend(time, values, frequency, start, window_period, periods=None,
         raise MeasurementError("the window holds too few points to fit the tone and its trend")
     in_phase, quadrature = solution[order + 1], solution[order + 2]
     return complex(in_phase, -quadrature)
+
+
+def tones_over_trend(time, values, frequencies, start, window_period, periods=None, order=2):
+    """Return the complex peak amplitudes of several tones that ride on a slow trend.
+
+    The record is fitted as in tone_over_trend, with every listed tone in place of one
+    tone's harmonics. Each tone must fill the window with whole periods. List every
+    strong tone, because one left out leaks into the trend.
+    """
+    time, values = _check_record(time, values)
+    frequencies = [float(frequency) for frequency in frequencies]
+    if not frequencies or len(set(frequencies)) != len(frequencies):
+        raise MeasurementError("the tones to fit are missing or repeated")
+    for frequency in frequencies:
+        _check_tone(frequency, window_period)
+    if isinstance(order, bool) or not isinstance(order, int) or not 0 <= order <= 3:
+        raise MeasurementError(f"trend order {order!r} is not 0, 1, 2 or 3")
+    begin, end = window_bounds(time, start, window_period, periods)
+
+    # Resample evenly, then fit the trend and every tone together
+    grid = np.linspace(begin, end, FIT_POINTS + 1)
+    signal = np.interp(grid, time, values)
+    centred = (grid - 0.5 * (begin + end)) / (end - begin)
+    columns = [centred**power for power in range(order + 1)]
+    for frequency in frequencies:
+        phase = 2 * np.pi * frequency * grid
+        columns += [np.cos(phase), np.sin(phase)]
+    solution, _, rank, _ = np.linalg.lstsq(np.column_stack(columns), signal, rcond=None)
+    if rank < len(columns):
+        raise MeasurementError("the window holds too few points to fit the tones and their trend")
+    return [complex(solution[order + 1 + 2 * index], -solution[order + 2 + 2 * index]) for index in range(len(frequencies))]

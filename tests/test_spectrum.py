@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from fukuro.records import MeasurementError
-from fukuro.spectrum import tone_amplitude, tone_over_trend
+from fukuro.spectrum import tone_amplitude, tone_over_trend, tones_over_trend
 
 
 def uneven_time(stop, shortest, longest, seed=7):
@@ -123,3 +123,32 @@ def test_tone_over_trend_refuses_bad_order_and_part_period():
         tone_over_trend(time, signal, 2e6, 0.0, 450e-9)
     with pytest.raises(MeasurementError, match="shorter than one window period"):
         tone_over_trend(time, signal, 2e6, 100e-9, 500e-9)
+
+
+def test_tones_over_trend_find_a_small_product_beside_two_tones():
+    # Two tones at 5 and 8 MHz and their product at 2 MHz, 70 dB down, on a trend that
+    # moves by twice the product over the window
+    time = uneven_time(2.02e-6, 0.2e-9, 1e-9)
+    signal = (
+        0.2 * np.cos(2 * np.pi * 5e6 * time + 0.4)
+        + 0.15 * np.cos(2 * np.pi * 8e6 * time - 1.0)
+        + 6e-5 * np.cos(2 * np.pi * 2e6 * time + 2.5)
+        + 1e-4 * ((time - 1e-6) / 1e-6) ** 2
+    )
+    tone_a, tone_b, product = tones_over_trend(time, signal, [5e6, 8e6, 2e6], 1e-6, 1e-6)
+    assert abs(tone_a - 0.2 * np.exp(0.4j)) < 1e-3 * 0.2
+    assert abs(tone_b - 0.15 * np.exp(-1.0j)) < 1e-3 * 0.15
+    assert abs(product - 6e-5 * np.exp(2.5j)) < 0.01 * 6e-5
+    plain = tone_amplitude(time, signal, 2e6, 1e-6, 1e-6)
+    assert abs(plain - 6e-5 * np.exp(2.5j)) > 0.1 * 6e-5
+
+
+def test_tones_over_trend_refuses_repeats_and_part_periods():
+    time = uneven_time(1.1e-6, 0.5e-9, 3e-9)
+    signal = np.cos(2 * np.pi * 5e6 * time)
+    with pytest.raises(MeasurementError, match="missing or repeated"):
+        tones_over_trend(time, signal, [5e6, 5e6], 0.0, 1e-6)
+    with pytest.raises(MeasurementError, match="missing or repeated"):
+        tones_over_trend(time, signal, [], 0.0, 1e-6)
+    with pytest.raises(MeasurementError, match="not a whole number"):
+        tones_over_trend(time, signal, [5e6, 2.5e5], 0.0, 1e-6)

@@ -1,0 +1,244 @@
+"""Receiver model."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.constants import k as BOLTZMANN
+from scipy.optimize import brentq
+from scipy.stats import rice
+
+from fukuro.records import MeasurementError
+
+REFERENCE_TEMPERATURE = 290.0
+
+# Search range of the sensitivity
+SEARCH_LOW_DBM = -130.0
+SEARCH_HIGH_DBM = -20.0
+# Smallest BER taken into a logarithm
+BER_FLOOR = 1e-300
+
+
+def _finite(value, name):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{name} {value!r} is not a real number") from None
+    if not math.isfinite(value):
+        raise MeasurementError(f"{name} is {value}")
+    return value
+
+
+def _positive(value, name):
+    value = _finite(value, name)
+    if not value > 0:
+        raise MeasurementError(f"{name} {value:.6g} is not positive")
+    return value
+
+
+def friis(stages):
+    """Return the noise factor of a cascade of (available power gain, noise factor) stages."""
+    stages = list(stages)
+    if not stages:
+        raise MeasurementError("no stages in the cascade")
+
+    factor = 0.0
+    gain = 1.0
+    for number, stage in enumerate(stages, start=1):
+        try:
+            stage_gain, stage_factor = stage
+        except (TypeError, ValueError):
+            raise MeasurementError(f"stage {number} is not a (gain, noise factor) pair") from None
+        stage_gain = _positive(stage_gain, f"stage {number} gain")
+        stage_factor = _finite(stage_factor, f"stage {number} noise factor")
+        if stage_factor < 1:
+            raise MeasurementError(f"stage {number} noise factor {stage_factor:.6g} is below 1")
+
+        # Add the stage's excess noise referred to the input
+        factor += stage_factor if number == 1 else (stage_factor - 1) / gain
+        gain *= stage_gain
+    return factor
+
+
+def receiver_noise_factor(rf_excess, transconductance, if_noise, source_resistance, if_resistance):
+    """Return the receiver's noise factor as an RF stage followed by the IF chain.
+
+    rf_excess, transconductance and if_noise are as in fukuro.noise.noise_figure.
+    if_resistance is the reference resistance at the IF port, which cancels.
+    """
+    rf_excess = _finite(rf_excess, "RF excess noise")
+    if_noise = _finite(if_noise, "IF noise current")
+    if rf_excess < 0 or if_noise < 0:
+        raise MeasurementError("a noise density is negative")
+    transconductance = _positive(transconductance, "transconductance")
+    source_resistance = _positive(source_resistance, "source resistance")
+    if_resistance = _positive(if_resistance, "IF resistance")
+    thermal = 4 * BOLTZMANN * REFERENCE_TEMPERATURE
+
+    # LNTA and passive mixer, with the image band doubling the RF part
+    rf_factor = 2 * (1 + rf_excess / (thermal * source_resistance))
+    # Available gain is ((2/pi) gm V)^2 R_if / 4 out over V^2 / (4 Rs) in
+    rf_gain = (2 / math.pi) ** 2 * transconductance**2 * source_resistance * if_resistance
+
+    # IF chain
+    if_factor = 1 + if_noise * if_resistance / thermal
+    return friis([(rf_gain, rf_factor), (1.0, if_factor)])
+
+
+def intercept_cascade(points):
+    """Return the receiver-input intercept amplitude of a cascade.
+
+    Each point is (ip3_amplitude, gain_tone_a, gain_tone_b, gain_product): the
+    stage's intercept amplitude at its own input, and the gain from the receiver
+    input to that input at the doubled tone, the single tone and the product.
+    The stages' products are added in magnitude, which is the worst case.
+    """
+    points = list(points)
+    if not points:
+        raise MeasurementError("no stages in the cascade")
+
+    total = 0.0
+    for number, point in enumerate(points, start=1):
+        try:
+            ip3, gain_a, gain_b, gain_product = point
+        except (TypeError, ValueError):
+            raise MeasurementError(f"stage {number} is not an (ip3, gain, gain, gain) group") from None
+        ip3 = _positive(ip3, f"stage {number} intercept amplitude")
+        gain_a = _positive(gain_a, f"stage {number} gain at the first tone")
+        gain_b = _positive(gain_b, f"stage {number} gain at the second tone")
+        gain_product = _positive(gain_product, f"stage {number} gain at the product")
+        total += gain_a**2 * gain_b / (gain_product * ip3**2)
+    return 1 / math.sqrt(total)
+
+
+def _check_envelope(sigma, amplitude=0.0):
+    sigma = _positive(sigma, "noise sigma")
+    amplitude = _finite(amplitude, "signal amplitude")
+    if amplitude < 0:
+        raise MeasurementError(f"signal amplitude {amplitude:.6g} is negative")
+    return sigma, amplitude
+
+
+def rayleigh_exceed(threshold, sigma):
+    """Return the chance that the noise envelope alone exceeds threshold (a zero read as a one)."""
+    sigma, _ = _check_envelope(sigma)
+    threshold = _finite(threshold, "threshold")
+    if threshold <= 0:
+        return 1.0
+    return math.exp(-(threshold**2) / (2 * sigma**2))
+
+
+def rician_below(threshold, amplitude, sigma):
+    """Return the chance that the envelope of signal and noise stays below threshold (a one read as a zero)."""
+    sigma, amplitude = _check_envelope(sigma, amplitude)
+    threshold = _finite(threshold, "threshold")
+    if threshold <= 0:
+        return 0.0
+    return float(rice.cdf(threshold / sigma, amplitude / sigma))
+
+
+def bit_error_rate(amplitude, sigma, threshold):
+    """Return the BER of an envelope decision with ones and zeros equally likely."""
+    return 0.5 * (rayleigh_exceed(threshold, sigma) + rician_below(threshold, amplitude, sigma))
+
+
+@dataclass(frozen=True)
+class ReceiverModel:
+    corner: str
+    gain_db: float
+    noise_figure_db: float
+    noise_bandwidth_hz: float
+    decision_offset: float
+    threshold_fraction: float = 0.5
+    source_resistance: float = 50.0
+    iip3_dbm: float | None = None
+
+    def __post_init__(self):
+        if not isinstance(self.corner, str) or not self.corner:
+            raise MeasurementError(f"corner {self.corner!r} is not a name")
+        _finite(self.gain_db, "gain")
+        _finite(self.decision_offset, "decision offset")
+        _positive(self.noise_bandwidth_hz, "noise bandwidth")
+        _positive(self.source_resistance, "source resistance")
+        if _finite(self.noise_figure_db, "noise figure") < 0:
+            raise MeasurementError(f"noise figure {self.noise_figure_db} dB is negative")
+        if not 0 < _finite(self.threshold_fraction, "threshold fraction") < 1:
+            raise MeasurementError(f"threshold fraction {self.threshold_fraction} is not between 0 and 1")
+        if self.iip3_dbm is not None:
+            _finite(self.iip3_dbm, "IIP3")
+
+    @property
+    def gain(self):
+        return 10 ** (self.gain_db / 20)
+
+    @property
+    def noise_factor(self):
+        return 10 ** (self.noise_figure_db / 10)
+
+    def output_amplitude(self, power_dbm):
+        """Return the VGA output amplitude for an available power at the antenna pin."""
+        power = 1e-3 * 10 ** (_finite(power_dbm, "input power") / 10)
+        return self.gain * math.sqrt(2 * power * self.source_resistance)
+
+    def noise_sigma(self):
+        """Return the output noise per quadrature, with the noise figure flat over the noise bandwidth."""
+        return math.sqrt(
+            self.noise_factor
+            * BOLTZMANN
+            * REFERENCE_TEMPERATURE
+            * self.source_resistance
+            * self.gain**2
+            * self.noise_bandwidth_hz
+        )
+
+    def threshold(self, power_dbm, offset):
+        """Return the decision threshold, with offset the comparator's own referred to the VGA output."""
+        offset = _finite(offset, "comparator offset")
+        return self.threshold_fraction * self.output_amplitude(power_dbm) + self.decision_offset + offset
+
+    def ber(self, power_dbm, offset=0.0):
+        return bit_error_rate(self.output_amplitude(power_dbm), self.noise_sigma(), self.threshold(power_dbm, offset))
+
+    def worst_ber(self, power_dbm, offset):
+        return max(self.ber(power_dbm, offset), self.ber(power_dbm, -offset))
+
+    def sensitivity_dbm(self, offset, target=1e-3):
+        """Return the input power at which worst_ber is target."""
+        target = _finite(target, "target BER")
+        if not 0 < target < 1:
+            raise MeasurementError(f"target BER {target:.6g} is not between 0 and 1")
+
+        def excess(power_dbm):
+            return math.log10(max(self.worst_ber(power_dbm, offset), BER_FLOOR)) - math.log10(target)
+
+        # Check the bracket
+        low, high = excess(SEARCH_LOW_DBM), excess(SEARCH_HIGH_DBM)
+        if low * high > 0:
+            raise MeasurementError(
+                f"{self.corner}: BER does not cross {target:.3g} between {SEARCH_LOW_DBM:g} and {SEARCH_HIGH_DBM:g} dBm"
+            )
+        return brentq(excess, SEARCH_LOW_DBM, SEARCH_HIGH_DBM)
+
+
+def sensitivity_yield(models, sigma_offset, draws, seed, limit_dbm=-74.0, target=1e-3):
+    """Return (passed, total) over every model and comparator offset drawn.
+
+    The offsets are drawn once and shared by every model, and a pair passes
+    when its BER at limit_dbm is at most target.
+    """
+    models = list(models)
+    if not models:
+        raise MeasurementError("no receiver models")
+    sigma_offset = _finite(sigma_offset, "offset sigma")
+    if sigma_offset < 0:
+        raise MeasurementError(f"offset sigma {sigma_offset:.6g} is negative")
+    if isinstance(draws, bool) or not isinstance(draws, (int, np.integer)) or draws < 1:
+        raise MeasurementError(f"draw count {draws!r} is not a positive whole number")
+
+    offsets = np.random.default_rng(seed).normal(0, sigma_offset, draws)
+    passed = sum(model.ber(limit_dbm, offset) <= target for model in models for offset in offsets)
+    return int(passed), len(models) * int(draws)
+
+
+def ber_curve(model, powers_dbm, offset):
+    return [model.worst_ber(power, offset) for power in powers_dbm]

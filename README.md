@@ -15,22 +15,29 @@ RF is 2.440 GHz, the LO 2.438 GHz (low side, from the chip or the bench), IF 2 M
 
 Every row of the specification is judged with the core drawn and extracted: Magic's netlist of the core, with the parallel fingers of each transistor merged, in place of its schematic. The IF chain is simulated from its schematic with wire-load estimates. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors at their slow and fast corners. Each cell below gives the schematic figure, then the extracted one.
 
+<!-- results table from scripts/datasheet.py -->
+
 | Row | Limit | tt (sch / ext) | ss_cold (sch / ext) | ss_hot (sch / ext) | ff_hot (sch / ext) |
 |---|---|---|---|---|---|
-| Conversion gain, maximum gain (dB) | at least 60 | 67.4 / 66.3 | 65.7 / 64.3 | 66.3 / 64.8 | 67.4 / 66.7 |
-| S11, worst of nine tones 2.400 to 2.484 GHz (dB) | at most -10 | -11.1 / -15.7 | -14.5 / -13.9 | -14.2 / -14.0 | -9.3 / -18.5 |
-| Noise figure estimate, running mixer (dB) | at most 13 (stretch 10) | 8.52 / 9.35 | 8.68 / 9.77 | 9.94 / 11.08 | 8.76 / 9.39 |
-| Supply current, LO running (mA) | at most 3.0 at tt | 2.40 / 2.40 | - / - | - / - | - / - |
-| Bit errors, -70 dBm 1011 | 0 | - / 0 | - / 0 | - / 0 | - / 0 |
-| Bit errors, -70 dBm 1011, three mismatch samples | 0 at ss_cold | - / - | - / 0 | - / - | - / - |
-| Comparator threshold, 1 sigma of 30 samples (mV) | at most 5 at ss_cold | - | 2.39 | - | - |
-| LNTA stability factor mu, 0.1 to 10 GHz | at least 1 | 1.158 / 1.092 | 1.120 / 1.071 | 1.108 / 1.062 | 1.270 / 1.161 |
-| TIA phase margin, differential (deg) | at least 45 | 62.7 | 63.0 | 62.4 | 62.0 |
-| TIA phase margin, common mode (deg) | at least 45 | 61.3 | 59.3 | 61.9 | 63.3 |
-| VGA phase margin, worst step, differential (deg) | at least 45 | 79.0 | 83.4 | 81.0 | 74.4 |
-| VGA phase margin, worst step, common mode (deg) | at least 45 | 70.8 | 72.5 | 72.4 | 68.9 |
-| LNTA bias servo phase margin (deg) | at least 45 | 111.8 | 113.1 | 112.3 | 110.0 |
-| Start-up from a dead supply (us) | at most 10 | 6.44 / 6.44 | 7.56 / 7.55 | 7.47 / 7.46 | 5.56 / 5.56 |
+| Conversion gain at maximum gain, antenna pin to VGA differential output | at least 60 dB | 67.39 / 66.31 | 65.75 / 64.29 | 66.35 / 64.80 | 67.41 / 66.71 |
+| S11, worst from 2.400 to 2.4835 GHz | at most -10 dB | -11.06 / -15.67 | -14.54 / -13.88 | -14.23 / -13.99 | -9.326 / -18.55 |
+| Noise figure estimate: LNTA .noise at RF, IF .noise with the switches held, Friis through 2/pi, image band counted | at most 13 dB (stretch at most 10 dB) | 8.524 / 9.351 | 8.677 / 9.771 | 9.938 / 11.08 | 8.756 / 9.387 |
+| Supply current, LO running | at most 3 mA at tt | 2.396 / 2.396 | - / - | - / - | - / - |
+| Bit errors of the whole chain on a -70 dBm OOK pattern 1011, threshold settled | 0 | - / 0 | - / 0 | - / 0 | - / 0 |
+| Comparator threshold referred to the VGA output, 1 sigma of 30 mismatch samples, untrimmed (3 sigma at most 15 mV) | at most 5 mV at ss_cold | - | 2.387 | - | - |
+| Model bit error rate at -74 dBm, this corner's gain and noise figure, threshold offset 15 mV | at most 0.001 | - | - | - | - |
+| Bit errors of the whole chain on a -70 dBm 1011 at 1.62 V, three fixed-seed mismatch samples | 0 at ss_cold | - / - | - / 0 | - / - | - / - |
+| Model conversion gain against the transistor front-end, magnitude of the difference | at most 1.5 dB | - | - | - | - |
+| LNTA two-port stability factor mu (Edwards-Sinsky), least from 0.1 to 10 GHz | at least 1 | 1.158 / 1.092 | 1.120 / 1.071 | 1.108 / 1.062 | 1.270 / 1.161 |
+| TIA differential loop phase margin | at least 45 deg | 62.71 | 62.98 | 62.37 | 61.98 |
+| TIA common-mode loop phase margin | at least 45 deg | 61.31 | 59.33 | 61.91 | 63.30 |
+| VGA differential loop phase margin, worst gain step | at least 45 deg | 79.02 | 83.38 | 81.04 | 74.41 |
+| VGA common-mode loop phase margin, worst gain step | at least 45 deg | 70.76 | 72.53 | 72.39 | 68.93 |
+| LNTA bias servo loop phase margin | at least 45 deg | 111.8 | 113.1 | 112.3 | 110.0 |
+| Bias start-up from a dead supply, time to settle within 5% after the supply reaches 90% | at most 10 us | 6.436 / 6.438 | 7.558 / 7.553 | 7.466 / 7.460 | 5.557 / 5.559 |
+| Model in-band IIP3, tones at fLO+5 and fLO+8 MHz, stretch | at least -30 dBm (stretch) | - | - | - | - |
+
+<!-- end of results table -->
 
 The figures come from these runs, all of 2026-12-23:
 - Run A, extracted: `signoff run signoff/core.toml` on commit 2a768f7 (SIGNOFF PASS) and `signoff run signoff/rx.toml` on commit 5a2fa48, which has the same core. Its `nf` runs at ss_hot and ff_hot stopped with ngspice's "Timestep too small" at an LO edge (`doc/failures/lo-edge-timestep.md`).
@@ -82,6 +89,9 @@ python3 -m pip install -r requirements.txt && make test
 | `make decode8` | 10110100 with the threshold starting from rest, recorded in `runs/decode8.txt` |
 | `make detector` | detector output against amplitude at ss_cold |
 | `make signoff` | `signoff run signoff/rx.toml`, every row at every corner |
+| `make record NAME=A KIND=extracted FOLDER=build/signoff/rx COMMAND="signoff run signoff/rx.toml"` | copies the run's `spec/values.csv` to `runs/values/A.csv` and puts its line, with its kind (schematic, extracted or model), command, commit and date, last in `runs/values/runs.csv`, where a later run's figures replace an earlier one's; `COMMIT=` gives the commit of an earlier run |
+| `make datasheet` | writes `doc/datasheet.md` and the table of results above from the records under `runs/` alone, and writes nothing if a record is missing or garbled |
+| `make plots EXT=... SCH=... MODEL=... LABEL_EXT=... LABEL_SCH=... LABEL_MODEL=...` | draws the plots in `doc/plots` from those run folders and the records, each titled with the label of its run; `PLOTS="s11 nf"` draws some of them |
 | `make test` | pytest on the measurement code in `fukuro/` and the finger merge in `layout/` |
 
 `.ci/run` on a clean clone of commit 5f14499 with an empty HOME (run B, 2026-12-23, alone on 8 cores) took 36.8 minutes of wall time and 246 minutes of CPU, and ended with SIGNOFF PASS for the core and SIGNOFF OPEN for the receiver. Of that CPU time, the seven decode runs (four corners and three mismatch samples at ss_cold) took 144 minutes, 19.3 to 22.2 minutes each, `frontend` 35, `nf` 31, `s11` 16, `threshold` 6, and the core's sign-off 8. These are the user and system times of the ngspice processes, sampled from /proc every 5 s. The whole run is over the CPU budget of about 180 minutes, so a 2-core machine would need about 125 minutes, above CI's 120; this stands in `signoff/pending`. A whole-chain decode takes about 20 minutes of CPU at one corner, so `make corners` is best left running.
