@@ -26,7 +26,7 @@ The plan was reviewed by reading it against the specification before any design 
    * - The model's BER holds only well under the NF limit with a 7.6 MHz noise bandwidth.
      - Medium
      - Second IF pole in the VGA. The band edge is 4.8 MHz at tt and 3.65 MHz at ss_hot, because a 3.5 MHz edge at tt would cost more than 1.2 dB at ss_hot.
-     - ``model`` (not built yet, listed in signoff/pending)
+     - ``model`` at every corner: ``ber_m74`` 3.9e-8 or less with 15 mV offset, NF of the model 10.79 dB or less, noise bandwidth 4.5 to 5.6 MHz printed (``make model``, runs/model.txt)
    * - 20 ps LO edges make the whole-chain run 15 to 22 minutes a corner.
      - Medium
      - The decode deck starts from the operating point, sets the threshold by ``.ic``, caps the step at 10 ps, and records its CPU time.
@@ -71,7 +71,7 @@ The review of the first landing read its netlists, benches, measurement code and
      - Test or run
    * - The noise figure was estimated with the mixer's switches held, so the TIA inputs saw about 20 kohm at the IF instead of the running mixer's 760 ohm, and the op-amp's voltage noise, mostly from its first-stage nfet loads, was gained about 27 times without being counted. With the running mixer's impedance the first landing read 19.5 dB at tt.
      - High
-     - The ``nf`` bench runs a second core with its LO running and its IF ports driven at 2 MHz, measures the IF impedance at its own corner and places it, noiseless, across the TIA inputs for the IF ``.noise``; its post prints that impedance. The TIA has its own low-noise op-amp (pfet input pair with more current, long low-gm loads). With the core extracted, the estimate is 9.35, 9.77, 11.08 and 9.39 dB at tt, ss_cold, ss_hot and ff_hot (run C), against the 13 dB limit; 11.08 dB at ss_hot is above the 11 dB design target and stands in ``signoff/pending``.
+     - The ``nf`` bench runs a second core with its LO running and its IF ports driven at 2 MHz, measures the IF impedance at its own corner and places it, noiseless, across the TIA inputs for the IF ``.noise``; its post prints that impedance. The TIA has its own low-noise op-amp (pfet input pair with more current, long low-gm loads). With the core extracted, the estimate is 9.35, 9.77, 11.08 and 9.39 dB at tt, ss_cold, ss_hot and ff_hot (run C), against the 13 dB limit. 11.08 dB at ss_hot is above the 11 dB design target, which was set so that the BER row holds at -74 dBm. The model bench, which reads the mixer's impedance with the TIA attached, gives 10.79 dB there, and its BER at -74 dBm is 3.9e-8.
      - ``nf`` at every corner (run A); known-answer tests of the impedance measurement in ``tests/``
    * - The LNTA's stability factor fell under 1 at a crossing of the slow corner with low passives at 1.62 V and 85 C.
      - High

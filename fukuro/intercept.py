@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from fukuro.records import MeasurementError
+from fukuro.records import MeasurementError, finite, positive
 
 # Relative tolerance when matching a product frequency
 PRODUCT_TOLERANCE = 1e-6
@@ -12,27 +12,10 @@ PRODUCT_TOLERANCE = 1e-6
 SLOPE_TOLERANCE = 0.3
 
 
-def _finite(value, name):
-    try:
-        value = float(value)
-    except (TypeError, ValueError):
-        raise MeasurementError(f"{name} {value!r} is not a real number") from None
-    if not math.isfinite(value):
-        raise MeasurementError(f"{name} is {value}")
-    return value
-
-
-def _positive(value, name):
-    value = _finite(value, name)
-    if not value > 0:
-        raise MeasurementError(f"{name} {value:.6g} is not positive")
-    return value
-
-
 def third_order_products(f_a, f_b):
     """Return the products 2 f_a - f_b and 2 f_b - f_a as (lower, upper)."""
-    f_a = _positive(f_a, "tone frequency")
-    f_b = _positive(f_b, "tone frequency")
+    f_a = positive(f_a, "tone frequency")
+    f_b = positive(f_b, "tone frequency")
     if f_a == f_b:
         raise MeasurementError(f"the two tones are both at {f_a:.6g} Hz")
     lower, upper = sorted((2 * f_a - f_b, 2 * f_b - f_a))
@@ -52,10 +35,10 @@ def two_tone_coefficient(f_a, amplitude_a, f_b, amplitude_b, f_product, amplitud
     the frequencies, so the tones may be given in either order.
     """
     third_order_products(f_a, f_b)
-    f_product = _positive(f_product, "product frequency")
-    amplitude_a = _positive(amplitude_a, "tone amplitude")
-    amplitude_b = _positive(amplitude_b, "tone amplitude")
-    amplitude_product = _positive(amplitude_product, "product amplitude")
+    f_product = positive(f_product, "product frequency")
+    amplitude_a = positive(amplitude_a, "tone amplitude")
+    amplitude_b = positive(amplitude_b, "tone amplitude")
+    amplitude_product = positive(amplitude_product, "product amplitude")
 
     # Find the doubled tone
     if math.isclose(f_product, 2 * f_a - f_b, rel_tol=PRODUCT_TOLERANCE):
@@ -71,8 +54,8 @@ def two_tone_coefficient(f_a, amplitude_a, f_b, amplitude_b, f_product, amplitud
 
 def cubic_intercept(a1, a3):
     """Return the input intercept amplitude of y = a1 x + a3 x^3."""
-    a1 = _finite(a1, "linear coefficient")
-    a3 = _finite(a3, "cubic coefficient")
+    a1 = finite(a1, "linear coefficient")
+    a3 = finite(a3, "cubic coefficient")
     if a1 == 0:
         raise MeasurementError("linear coefficient is zero")
     if a3 == 0:
@@ -106,7 +89,7 @@ def intercept_amplitude(inputs, products, gain):
     products = _positive_array(products, "product amplitudes")
     if inputs.size != products.size:
         raise MeasurementError(f"{inputs.size} input amplitudes for {products.size} product amplitudes")
-    gain = _positive(gain, "gain")
+    gain = positive(gain, "gain")
     referred = products / gain
 
     # Check the slope
@@ -124,13 +107,13 @@ def intercept_amplitude(inputs, products, gain):
 
 def amplitude_to_dbm(amplitude, resistance=50.0):
     """Return the power of a sine of the given peak amplitude in resistance, in dBm."""
-    amplitude = _positive(amplitude, "amplitude")
-    resistance = _positive(resistance, "resistance")
+    amplitude = positive(amplitude, "amplitude")
+    resistance = positive(resistance, "resistance")
     return 10 * math.log10(amplitude**2 / (2 * resistance) / 1e-3)
 
 
 def dbm_to_amplitude(power_dbm, resistance=50.0):
     """Return the peak amplitude of a sine of the given power in resistance."""
-    power_dbm = _finite(power_dbm, "power")
-    resistance = _positive(resistance, "resistance")
+    power_dbm = finite(power_dbm, "power")
+    resistance = positive(resistance, "resistance")
     return math.sqrt(2 * resistance * 1e-3 * 10 ** (power_dbm / 10))

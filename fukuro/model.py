@@ -8,7 +8,7 @@ from scipy.constants import k as BOLTZMANN
 from scipy.optimize import brentq
 from scipy.stats import rice
 
-from fukuro.records import MeasurementError
+from fukuro.records import MeasurementError, finite, positive
 
 REFERENCE_TEMPERATURE = 290.0
 
@@ -17,23 +17,6 @@ SEARCH_LOW_DBM = -130.0
 SEARCH_HIGH_DBM = -20.0
 # Smallest BER taken into a logarithm
 BER_FLOOR = 1e-300
-
-
-def _finite(value, name):
-    try:
-        value = float(value)
-    except (TypeError, ValueError):
-        raise MeasurementError(f"{name} {value!r} is not a real number") from None
-    if not math.isfinite(value):
-        raise MeasurementError(f"{name} is {value}")
-    return value
-
-
-def _positive(value, name):
-    value = _finite(value, name)
-    if not value > 0:
-        raise MeasurementError(f"{name} {value:.6g} is not positive")
-    return value
 
 
 def friis(stages):
@@ -49,8 +32,8 @@ def friis(stages):
             stage_gain, stage_factor = stage
         except (TypeError, ValueError):
             raise MeasurementError(f"stage {number} is not a (gain, noise factor) pair") from None
-        stage_gain = _positive(stage_gain, f"stage {number} gain")
-        stage_factor = _finite(stage_factor, f"stage {number} noise factor")
+        stage_gain = positive(stage_gain, f"stage {number} gain")
+        stage_factor = finite(stage_factor, f"stage {number} noise factor")
         if stage_factor < 1:
             raise MeasurementError(f"stage {number} noise factor {stage_factor:.6g} is below 1")
 
@@ -66,13 +49,13 @@ def receiver_noise_factor(rf_excess, transconductance, if_noise, source_resistan
     rf_excess, transconductance and if_noise are as in fukuro.noise.noise_figure.
     if_resistance is the reference resistance at the IF port, which cancels.
     """
-    rf_excess = _finite(rf_excess, "RF excess noise")
-    if_noise = _finite(if_noise, "IF noise current")
+    rf_excess = finite(rf_excess, "RF excess noise")
+    if_noise = finite(if_noise, "IF noise current")
     if rf_excess < 0 or if_noise < 0:
         raise MeasurementError("a noise density is negative")
-    transconductance = _positive(transconductance, "transconductance")
-    source_resistance = _positive(source_resistance, "source resistance")
-    if_resistance = _positive(if_resistance, "IF resistance")
+    transconductance = positive(transconductance, "transconductance")
+    source_resistance = positive(source_resistance, "source resistance")
+    if_resistance = positive(if_resistance, "IF resistance")
     thermal = 4 * BOLTZMANN * REFERENCE_TEMPERATURE
 
     # LNTA and passive mixer, with the image band doubling the RF part
@@ -103,17 +86,17 @@ def intercept_cascade(points):
             ip3, gain_a, gain_b, gain_product = point
         except (TypeError, ValueError):
             raise MeasurementError(f"stage {number} is not an (ip3, gain, gain, gain) group") from None
-        ip3 = _positive(ip3, f"stage {number} intercept amplitude")
-        gain_a = _positive(gain_a, f"stage {number} gain at the first tone")
-        gain_b = _positive(gain_b, f"stage {number} gain at the second tone")
-        gain_product = _positive(gain_product, f"stage {number} gain at the product")
+        ip3 = positive(ip3, f"stage {number} intercept amplitude")
+        gain_a = positive(gain_a, f"stage {number} gain at the first tone")
+        gain_b = positive(gain_b, f"stage {number} gain at the second tone")
+        gain_product = positive(gain_product, f"stage {number} gain at the product")
         total += gain_a**2 * gain_b / (gain_product * ip3**2)
     return 1 / math.sqrt(total)
 
 
 def _check_envelope(sigma, amplitude=0.0):
-    sigma = _positive(sigma, "noise sigma")
-    amplitude = _finite(amplitude, "signal amplitude")
+    sigma = positive(sigma, "noise sigma")
+    amplitude = finite(amplitude, "signal amplitude")
     if amplitude < 0:
         raise MeasurementError(f"signal amplitude {amplitude:.6g} is negative")
     return sigma, amplitude
@@ -122,7 +105,7 @@ def _check_envelope(sigma, amplitude=0.0):
 def rayleigh_exceed(threshold, sigma):
     """Return the chance that the noise envelope alone exceeds threshold (a zero read as a one)."""
     sigma, _ = _check_envelope(sigma)
-    threshold = _finite(threshold, "threshold")
+    threshold = finite(threshold, "threshold")
     if threshold <= 0:
         return 1.0
     return math.exp(-(threshold**2) / (2 * sigma**2))
@@ -131,7 +114,7 @@ def rayleigh_exceed(threshold, sigma):
 def rician_below(threshold, amplitude, sigma):
     """Return the chance that the envelope of signal and noise stays below threshold (a one read as a zero)."""
     sigma, amplitude = _check_envelope(sigma, amplitude)
-    threshold = _finite(threshold, "threshold")
+    threshold = finite(threshold, "threshold")
     if threshold <= 0:
         return 0.0
     return float(rice.cdf(threshold / sigma, amplitude / sigma))
@@ -156,16 +139,16 @@ class ReceiverModel:
     def __post_init__(self):
         if not isinstance(self.corner, str) or not self.corner:
             raise MeasurementError(f"corner {self.corner!r} is not a name")
-        _finite(self.gain_db, "gain")
-        _finite(self.decision_offset, "decision offset")
-        _positive(self.noise_bandwidth_hz, "noise bandwidth")
-        _positive(self.source_resistance, "source resistance")
-        if _finite(self.noise_figure_db, "noise figure") < 0:
+        finite(self.gain_db, "gain")
+        finite(self.decision_offset, "decision offset")
+        positive(self.noise_bandwidth_hz, "noise bandwidth")
+        positive(self.source_resistance, "source resistance")
+        if finite(self.noise_figure_db, "noise figure") < 0:
             raise MeasurementError(f"noise figure {self.noise_figure_db} dB is negative")
-        if not 0 < _finite(self.threshold_fraction, "threshold fraction") < 1:
+        if not 0 < finite(self.threshold_fraction, "threshold fraction") < 1:
             raise MeasurementError(f"threshold fraction {self.threshold_fraction} is not between 0 and 1")
         if self.iip3_dbm is not None:
-            _finite(self.iip3_dbm, "IIP3")
+            finite(self.iip3_dbm, "IIP3")
 
     @property
     def gain(self):
@@ -177,7 +160,7 @@ class ReceiverModel:
 
     def output_amplitude(self, power_dbm):
         """Return the VGA output amplitude for an available power at the antenna pin."""
-        power = 1e-3 * 10 ** (_finite(power_dbm, "input power") / 10)
+        power = 1e-3 * 10 ** (finite(power_dbm, "input power") / 10)
         return self.gain * math.sqrt(2 * power * self.source_resistance)
 
     def noise_sigma(self):
@@ -193,7 +176,7 @@ class ReceiverModel:
 
     def threshold(self, power_dbm, offset):
         """Return the decision threshold, with offset the comparator's own referred to the VGA output."""
-        offset = _finite(offset, "comparator offset")
+        offset = finite(offset, "comparator offset")
         return self.threshold_fraction * self.output_amplitude(power_dbm) + self.decision_offset + offset
 
     def ber(self, power_dbm, offset=0.0):
@@ -204,7 +187,7 @@ class ReceiverModel:
 
     def sensitivity_dbm(self, offset, target=1e-3):
         """Return the input power at which worst_ber is target."""
-        target = _finite(target, "target BER")
+        target = finite(target, "target BER")
         if not 0 < target < 1:
             raise MeasurementError(f"target BER {target:.6g} is not between 0 and 1")
 
@@ -229,7 +212,7 @@ def sensitivity_yield(models, sigma_offset, draws, seed, limit_dbm=-74.0, target
     models = list(models)
     if not models:
         raise MeasurementError("no receiver models")
-    sigma_offset = _finite(sigma_offset, "offset sigma")
+    sigma_offset = finite(sigma_offset, "offset sigma")
     if sigma_offset < 0:
         raise MeasurementError(f"offset sigma {sigma_offset:.6g} is negative")
     if isinstance(draws, bool) or not isinstance(draws, (int, np.integer)) or draws < 1:

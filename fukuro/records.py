@@ -24,6 +24,25 @@ def _number(text, where):
     return value
 
 
+def finite(value, name):
+    """Return value as a float, refusing what is not a finite real number."""
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{name} {value!r} is not a real number") from None
+    if not math.isfinite(value):
+        raise MeasurementError(f"{name} is {value}")
+    return value
+
+
+def positive(value, name):
+    """Return value as a float, refusing what is not finite and positive."""
+    value = finite(value, name)
+    if not value > 0:
+        raise MeasurementError(f"{name} {value:.6g} is not positive")
+    return value
+
+
 def _is_number(text):
     try:
         float(text)

@@ -113,26 +113,9 @@ def tone_over_trend(time, values, frequency, start, window_period, periods=None,
     given order plus Re(A exp(j 2 pi f t)) and its harmonics, so that a decaying offset, such as the
     tail of a coupling capacitor's charge, does not leak into the tone.
     """
-    time, values = _check_record(time, values)
-    _check_tone(frequency, window_period)
-    if isinstance(order, bool) or not isinstance(order, int) or not 0 <= order <= 3:
-        raise MeasurementError(f"trend order {order!r} is not 0, 1, 2 or 3")
-    begin, end = window_bounds(time, start, window_period, periods)
-
-    # Resample evenly, so that every stretch of time weighs the same
-    grid = np.linspace(begin, end, FIT_POINTS + 1)
-    signal = np.interp(grid, time, values)
-    phase = 2 * np.pi * frequency * grid
-    centred = (grid - 0.5 * (begin + end)) / (end - begin)
     # Fit the harmonics too, since over one window they are not orthogonal to the trend
-    columns = [centred**power for power in range(order + 1)]
-    for harmonic in range(1, FIT_HARMONICS + 1):
-        columns += [np.cos(harmonic * phase), np.sin(harmonic * phase)]
-    solution, _, rank, _ = np.linalg.lstsq(np.column_stack(columns), signal, rcond=None)
-    if rank < len(columns):
-        raise MeasurementError("the window holds too few points to fit the tone and its trend")
-    in_phase, quadrature = solution[order + 1], solution[order + 2]
-    return complex(in_phase, -quadrature)
+    harmonics = [harmonic * frequency for harmonic in range(1, FIT_HARMONICS + 1)]
+    return tones_over_trend(time, values, harmonics, start, window_period, periods, order)[0]
 
 
 def tones_over_trend(time, values, frequencies, start, window_period, periods=None, order=2):

@@ -45,39 +45,40 @@ The source gives the kind of netlist that made each figure and names its run. An
 
 | Row | Description | Min | Typ | Max | Unit | Limit | Met | Source |
 |---|---|---|---|---|---|---|---|---|
-| gain | Conversion gain at maximum gain, antenna pin to VGA differential output | 64.29 | 66.31 | 66.71 | dB | at least 60 dB | yes | extracted, run A |
-| s11 | S11, worst from 2.400 to 2.4835 GHz | -18.55 | -15.67 | -13.88 | dB | at most -10 dB | yes | extracted, run A |
-| nf | Noise figure estimate: LNTA .noise at RF, IF .noise with the switches held, Friis through 2/pi, image band counted | 9.351 | 9.351 | 11.08 | dB | at most 13 dB | yes | extracted, run C |
-| supply_current | Supply current, LO running | 2.396 | 2.396 | 2.396 | mA | at most 3 mA at tt | yes | extracted, run A |
-| decode | Bit errors of the whole chain on a -70 dBm OOK pattern 1011, threshold settled | 0 | 0 | 0 |  | 0 | yes | extracted, run A |
-| threshold_spread | Comparator threshold referred to the VGA output, 1 sigma of 30 mismatch samples, untrimmed (3 sigma at most 15 mV) | 2.387 | - | 2.387 | mV | at most 5 mV at ss_cold | yes | extracted, run A |
-| ber | Model bit error rate at -74 dBm, this corner's gain and noise figure, threshold offset 15 mV | - | - | - |  | at most 0.001 | not measured | - |
-| decode_mismatch | Bit errors of the whole chain on a -70 dBm 1011 at 1.62 V, three fixed-seed mismatch samples | 0 | - | 0 |  | 0 at ss_cold | yes | extracted, run A |
-| decode_typical | Bit errors of the whole chain at typical | 0 | 0 | 0 |  | 0 at tt | yes | extracted, run A |
-| model_gain | Model conversion gain against the transistor front-end, magnitude of the difference | - | - | - | dB | at most 1.5 dB | not measured | - |
-| lnta_stability | LNTA two-port stability factor mu (Edwards-Sinsky), least from 0.1 to 10 GHz | 1.062 | 1.092 | 1.161 |  | at least 1 | yes | extracted, run A |
-| tia_stability | TIA differential loop phase margin | 61.98 | 62.71 | 62.98 | deg | at least 45 deg | yes | extracted, run A |
-| tia_cm_stability | TIA common-mode loop phase margin | 59.33 | 61.31 | 63.30 | deg | at least 45 deg | yes | extracted, run A |
-| vga_stability | VGA differential loop phase margin, worst gain step | 74.41 | 79.02 | 83.38 | deg | at least 45 deg | yes | extracted, run A |
-| vga_cm_stability | VGA common-mode loop phase margin, worst gain step | 68.93 | 70.76 | 72.53 | deg | at least 45 deg | yes | extracted, run A |
-| servo_stability | LNTA bias servo loop phase margin | 110.0 | 111.8 | 113.1 | deg | at least 45 deg | yes | extracted, run A |
-| bias_startup | Bias start-up from a dead supply, time to settle within 5% after the supply reaches 90% | 5.559 | 6.438 | 7.553 | us | at most 10 us | yes | extracted, run A |
-| nf_stretch (stretch) | Noise figure estimate, stretch | 9.351 | 9.351 | 11.08 | dB | at most 10 dB | no | extracted, run C |
-| iip3 (stretch) | Model in-band IIP3, tones at fLO+5 and fLO+8 MHz, stretch | - | - | - | dBm | at least -30 dBm | not measured | - |
+| gain | Conversion gain at maximum gain, antenna pin to VGA differential output | 64.29 | 66.31 | 66.71 | dB | at least 60 dB | yes | extracted, run F |
+| s11 | S11, worst from 2.400 to 2.4835 GHz | -18.55 | -15.67 | -13.88 | dB | at most -10 dB | yes | extracted, run F |
+| nf | Noise figure estimate: LNTA .noise at RF, IF .noise with the switches held, Friis through 2/pi, image band counted | 9.351 | 9.351 | 11.08 | dB | at most 13 dB | yes | extracted, run F |
+| supply_current | Supply current, LO running | 2.396 | 2.396 | 2.396 | mA | at most 3 mA at tt | yes | extracted, run F |
+| decode | Bit errors of the whole chain on a -70 dBm OOK pattern 1011, threshold settled | 0 | 0 | 0 |  | 0 | yes | extracted, run F |
+| threshold_spread | Comparator threshold referred to the VGA output, 1 sigma of 30 mismatch samples, untrimmed (3 sigma at most 15 mV) | 2.387 | - | 2.387 | mV | at most 5 mV at ss_cold | yes | extracted, run F |
+| ber | Model bit error rate at -74 dBm, this corner's gain and noise figure, threshold offset 15 mV | 2.014e-12 | 2.014e-12 | 3.879e-08 |  | at most 0.001 | yes | model, run F |
+| decode_mismatch | Bit errors of the whole chain on a -70 dBm 1011 at 1.62 V, three fixed-seed mismatch samples | 0 | - | 0 |  | 0 at ss_cold | yes | extracted, run F |
+| decode_typical | Bit errors of the whole chain at typical | 0 | 0 | 0 |  | 0 at tt | yes | extracted, run F |
+| model_gain | Model conversion gain against the transistor front-end, magnitude of the difference | 0.02484 | 0.3958 | 0.3958 | dB | at most 1.5 dB | yes | model, run F |
+| lnta_stability | LNTA two-port stability factor mu (Edwards-Sinsky), least from 0.1 to 10 GHz | 1.062 | 1.092 | 1.161 |  | at least 1 | yes | extracted, run F |
+| tia_stability | TIA differential loop phase margin | 61.98 | 62.71 | 62.98 | deg | at least 45 deg | yes | extracted, run F |
+| tia_cm_stability | TIA common-mode loop phase margin | 59.33 | 61.31 | 63.30 | deg | at least 45 deg | yes | extracted, run F |
+| vga_stability | VGA differential loop phase margin, worst gain step | 74.41 | 79.02 | 83.38 | deg | at least 45 deg | yes | extracted, run F |
+| vga_cm_stability | VGA common-mode loop phase margin, worst gain step | 68.93 | 70.76 | 72.53 | deg | at least 45 deg | yes | extracted, run F |
+| servo_stability | LNTA bias servo loop phase margin | 110.0 | 111.8 | 113.1 | deg | at least 45 deg | yes | extracted, run F |
+| bias_startup | Bias start-up from a dead supply, time to settle within 5% after the supply reaches 90% | 5.559 | 6.438 | 7.553 | us | at most 10 us | yes | extracted, run F |
+| nf_stretch (stretch) | Noise figure estimate, stretch | 9.351 | 9.351 | 11.08 | dB | at most 10 dB | no | extracted, run F |
+| iip3 (stretch) | Model in-band IIP3, tones at fLO+5 and fLO+8 MHz, stretch | -33.30 | -30.86 | -28.96 | dBm | at least -30 dBm | no | model, run F |
 
 The runs are recorded under runs/values, and a run later in this list replaces an earlier one's figures of the same row and corner. You add a run with `make record` and regenerate this file with `make datasheet`.
 
 | Run | Kind | Command | Commit | Date |
 |---|---|---|---|---|
-| A | extracted | `signoff run signoff/rx.toml` | 5a2fa48 | 2026-12-23 |
-| C | extracted | `signoff sim signoff/rx.toml nf --corner tt,ss_cold,ss_hot,ff_hot` | 90685ea | 2026-12-23 |
 | S | schematic | `signoff sim signoff/rx.toml frontend s11 nf lnta_stability supply startup --schematic --samples 0` | 5a2fa48 | 2026-12-23 |
+| F | extracted | `signoff run signoff/rx.toml` | 29833e8 | 2026-12-23 |
 
 ## Plots
 
 Each plot names the run that made it in its title.
 
-Conversion gain from the antenna pin against IF frequency at each gain step, tt. This plot is not drawn yet. `make plots` draws it from its run folder.
+![Conversion gain from the antenna pin against IF frequency at each gain step, tt.](plots/if_response.png)
+
+Conversion gain from the antenna pin against IF frequency at each gain step, tt.
 
 ![S11 across the band at each corner, with the schematic and with the extracted core.](plots/s11.png)
 
@@ -87,7 +88,9 @@ S11 across the band at each corner, with the schematic and with the extracted co
 
 Noise figure estimate at each corner, with the schematic and with the extracted core.
 
-Bit error rate of the model against input power at each corner. This plot is not drawn yet. `make plots` draws it from its run folder.
+![Bit error rate of the model against input power at each corner.](plots/ber.png)
+
+Bit error rate of the model against input power at each corner.
 
 ![The data output for a -70 dBm 1011 burst at tt.](plots/decode_tt.png)
 
@@ -161,7 +164,7 @@ tt: bits that change level in their middle half: 2
 
 Source: model, `make model` (runs/model.txt).
 
-> make model: the model bench at tt ss_cold ss_hot ff_hot, extracted core, then BER and sensitivity yield; made by make model
+> model report of run F (signoff run signoff/rx.toml on commit 29833e8, extracted core), by python3 -m fukuro.model_report build/signoff/rx runs/model_ber.csv; make model writes this file from a run of its own
 
 ```
 sensitivity at tt: -77.75 dBm for a BER of 1e-3
@@ -198,11 +201,5 @@ These rows stand in the sign-off's pending list as it read when this file was ge
 
 | Item | Reason |
 |---|---|
-| rx:spec:ber | the Python model and its model bench are not built yet (the stretch row iip3 waits for it too) |
-| rx:spec:model_gain | the Python model and its model bench are not built yet |
-| fault_circuit_model | the second planted circuit fault, which must move a model figure, is not written yet; it comes with the model |
-| make_model | make model (the model fitted at every corner, BER against input power) is not built yet |
-| make_datasheet | make datasheet is not built yet; the README carries the table of results |
-| decode8_glitch | make decode8 at tt (runs/decode8.txt) receives 10110100, but bit 2, the first 0 after the first 1 with the threshold starting from rest, changes level inside its middle half: 1 error; its cause is not analysed yet |
-| nf_target_11db | the noise figure estimate with the core extracted is 11.08 dB at ss_hot (run C in the README), above the design target of 11 dB that the BER row at -74 dBm needs; 9.94 dB on the schematic; attempt 1 of 3 was the low-noise TIA op-amp |
-| ci_cpu_budget | the whole sign-off took 246 CPU minutes in .ci/run on a clean clone (run B in the README; 36.8 minutes on 8 cores), above the budget of about 180, so a 2-core machine would need about 125 minutes against CI's 120; the seven decode runs take 144 of them; attempts: reltol 1e-3 in every decode transient (kept), a wider step cap and a breakpoint-free LO (no gain), trtol 20 (taken out) |
+| decode8_glitch | make decode8 at tt (runs/decode8.txt) receives 10110100, but bit 2, the first 0 after the first 1 with the threshold starting from rest, changes level inside its middle half: 1 error; the cause (the envelope falls slowly towards a threshold still low from rest) is in doc/failures/decode8-first-zero.md, no fix has been tried |
+| ci_cpu_budget | missed after four recorded attempts: the receiver's sign-off took 279 CPU minutes of ngspice in run F (signoff run signoff/rx.toml on 29833e8), about 287 with the core's, above the budget of about 180, so a 2-core machine would need about 145 minutes against CI's 120; the seven decode runs take 141 of them, the model bench 27 and its planted fault 29; attempts: reltol 1e-3 in every decode transient (kept), a wider step cap and a breakpoint-free LO (no gain), trtol 20 (taken out), chgtol, trtol, gear and step-cap trials on the decode deck (best within 0.1 dB saves about 15%, not taken; doc/failures/decode-run-time.md) |
