@@ -6,7 +6,7 @@ fukuro-rx decode of a 1011 OOK burst
 .options klu
 
 .param f_lo=2.438e9 f_rf=2.440e9 t_edge=20p t_lo={1/f_lo}
-* -70 dBm available: 200 uV EMF behind 50 ohm
+* -70 dBm available, 200 uV EMF behind 50 ohm
 .param vs_peak=200u
 .param bit=1u t_first=0.2u t_ramp=20n
 * switches between the three runs
@@ -38,7 +38,7 @@ rlon lo_n_src lo_n 50
 vg1 gain1 0 {vdd}
 vg0 gain0 0 {vdd}
 
-* Replica demodulator for the threshold's settling run: repeated 1011 at IF, at the VGA
+* Replica demodulator for the threshold's settling run, fed with repeated 1011 at IF, at the VGA
 * output amplitude that this corner's chain reaches, through the VGA's output impedance.
 vpat pat 0 pulse(0 1 0 {t_ramp} {t_ramp} {bit-t_ramp} {4*bit})
 vpat2 pat2 0 pulse(0 1 {2*bit} {t_ramp} {t_ramp} {2*bit-t_ramp} {4*bit})
@@ -53,12 +53,12 @@ xbias_aux vdd vdd vdd ib_env_aux ib_cmp_aux vcm_aux vdd 0 bias
 .ic v(xrx.thr)={thr_start}
 
 .control
-* The decision needs no more than the simulator's usual accuracy, and a relative
-* tolerance of 1e-3 runs the LO transients in three quarters of the time that 1e-4
-* takes. Set it after every reset, which reads the options of the netlist again.
+* A relative tolerance of 1e-3 runs the LO transients in two thirds of the time that 1e-4
+* takes. It reads the VGA amplitude of run 1 about 0.7 dB high at tt, which starts the
+* threshold slightly high. Set it after every reset, which reads the netlist's options again.
 save v(xrx.vga_p) v(xrx.vga_n)
 
-* 1: the VGA output amplitude of this corner, by Fourier integrals over one IF period of a
+* Measure the VGA output amplitude of this corner, by Fourier integrals over one IF period of a
 * steady one, 0.2 us after the LO and the tone start
 echo "decode: run 1 of 3, VGA output amplitude (0.7 us with the LO running)"
 alterparam steady=1
@@ -73,7 +73,7 @@ meas tran cos_part integ vcos from=0.2u to=0.7u
 let aux = 2 / 0.5u * sqrt(sin_part^2 + cos_part^2)
 echo "VGA output $&aux V peak differential"
 
-* 2: the threshold reached by the replica demodulator after 50 us of 1011
+* Settle the replica demodulator's threshold over 50 us of 1011
 echo "decode: run 2 of 3, threshold of the replica demodulator (50 us, LO stopped)"
 alterparam steady=0
 * A stopped LO still sets a breakpoint at every edge, so its period is stretched too.
@@ -88,7 +88,7 @@ tran 10n 50u 0 10n
 let thr_level = v(thr_aux)[length(v(thr_aux))-1]
 echo "settled threshold $&thr_level V"
 
-* 3: the burst, threshold started at that level
+* Run the burst with the threshold started at that level
 echo "decode: run 3 of 3, the burst (4.3 us with the LO running)"
 alterparam lo_on=1
 alterparam t_lo=4.101722724e-10

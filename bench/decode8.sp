@@ -6,7 +6,7 @@ fukuro-rx decode of 10110100 with the threshold from rest
 .options klu
 
 .param f_lo=2.438e9 f_rf=2.440e9 t_edge=20p
-* -70 dBm available: 200 uV EMF behind 50 ohm
+* -70 dBm available, 200 uV EMF behind 50 ohm
 .param vs_peak=200u
 .param bit=1u t_first=0.2u
 .csparam bit={bit}

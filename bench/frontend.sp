@@ -6,7 +6,7 @@ fukuro-rx front-end conversion gain
 .options klu
 
 .param f_lo=2.438e9 f_rf=2.440e9 t_edge=20p
-* -80 dBm available: 63.2 uV EMF behind 50 ohm
+* -80 dBm available, 63.2 uV EMF behind 50 ohm
 .param vs_peak=63.2u
 
 vdd vdd 0 {vdd}

@@ -76,7 +76,7 @@ vmark mark 0 pwl(0 0 0.2u 0 0.7u 1)
 rmark mark 0 1k
 
 .control
-* 1: the running mixer's IF impedance over 0.2 to 0.7 us, a whole number of IF, LO and
+* Measure the running mixer's IF impedance over 0.2 to 0.7 us, a whole number of IF, LO and
 * image periods after the LO start has settled
 save ifr_p ifr_n vmeter_p#branch vmeter_n#branch vsense_p#branch
 tran 10p 0.7u 0 10p
@@ -116,7 +116,7 @@ alterparam g_mix=$&g_run
 alterparam c_mix=$&c_run
 reset
 
-* 2: RF transconductance into the TIA
+* Measure the RF transconductance into the TIA
 alter iif acmag=0
 ac lin 1 2.44e9 2.44e9
 let gm = abs(i(vsense_p))

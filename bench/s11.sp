@@ -6,7 +6,7 @@ fukuro-rx input match with the LO running
 .options klu
 
 .param f_lo=2.438e9 t_edge=20p
-* -50 dBm a tone: 2 mV EMF
+* -50 dBm a tone, 2 mV EMF
 .param a_tone=2m
 * Offsets from the LO in MHz. None is another's image, and all lie on a 2 MHz grid, so a
 * 0.5 us window holds whole periods of every tone, the LO and each image. The upper band

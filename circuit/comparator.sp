@@ -3,21 +3,21 @@
 .subckt comparator inp inn out ib vdd vss
 
 * bias mirror
-* 32/1: low overdrive, so the tail keeps headroom at ss_cold
+* 32/1 for low overdrive and tail headroom at ss_cold
 XMB ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* 2 x ib: 20 uA tail
+* 20 uA tail, twice ib
 XMT tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * preamplifier
-* 150/2: W L 300 um^2 for 0.9 mV pair sigma, weak inversion for headroom
+* 150/2 in weak inversion, 300 um^2 for a pair sigma near 0.9 mV
 XI1 first inp tail tail sky130_fd_pr__pfet_01v8_lvt w=150 l=2 ad=43.5 as=43.5 pd=300.58 ps=300.58
 XI2 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=150 l=2 ad=43.5 as=43.5 pd=300.58 ps=300.58
-* 8/4: low gm against the pair, Vgs near 0.73 V
+* 8/4 for low gm against the pair, Vgs near 0.73 V
 XL1 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XL2 first mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * gain stage
-* 16/4 at 20 uA: same density as the mirror, no systematic offset
+* 16/4 at 20 uA, the mirror's current density, for no systematic offset
 XG1 second first vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XG2 second ib vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 

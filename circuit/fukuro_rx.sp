@@ -15,7 +15,7 @@
 .subckt fukuro_rx rf_in lo_p lo_n gain1 gain0 data vdd vss
 
 * input match, off the core
-* 7.6 nH: 116 ohm at 2.44 GHz, with C1 the series arm of a Q = 2 match
+* 7.6 nH, 116 ohm at 2.44 GHz, with C1 the series arm of a Q of 2 match
 xl1 rf_in rf coil_q12 l=7.6n
 
 * RF and LO

@@ -4,11 +4,11 @@
 
 * bias mirror, 5 uA a finger
 xbias ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 16 fingers: 80 uA tail
+* 80 uA tail in 16 fingers
 xtail tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * input pair, body at tail
-* 48 um: weak inversion keeps the tail in saturation at 1.62 V and -40 C
+* 48 um in weak inversion, to keep the tail in saturation at 1.62 V and -40 C
 xinp firstn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xinn firstp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
@@ -23,14 +23,14 @@ xloadn firstn control vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=2.32 as=2.
 xloadp firstp control vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * second stage, 100 uA a side
-* 16 um: 1.2 mS puts the output pole above 150 MHz
+* 16 um, 1.2 mS to put the output pole above 150 MHz
 xdrivep outp firstn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xdriven outn firstp vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xsourcep outp ib vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xsourcen outn ib vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * Miller compensation
-* 0.8 pF: 70 MHz with 0.46 mS input pair
+* 0.8 pF, 70 MHz with the 0.46 mS input pair
 xzerop outp millerp vss sky130_fd_pr__res_high_po w=1 l=4
 xzeron outn millern vss sky130_fd_pr__res_high_po w=1 l=4
 xmillerp millerp firstn sky130_fd_pr__cap_mim_m3_1 w=20 l=20

@@ -4,7 +4,7 @@
 * 10 kohm transimpedance a side
 xfeedbackp outp inn vss sky130_fd_pr__res_high_po w=1 l=29.6
 xfeedbackn outn inp vss sky130_fd_pr__res_high_po w=1 l=29.6
-* 2.6 pF: pole 6 MHz, so the pole loss at 2 MHz stays near 0.7 dB when res and cap are high and hot
+* 2.6 pF, pole at 6 MHz, so the loss at 2 MHz stays near 0.7 dB when res and cap are high and hot
 xfilterp outp inn sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 xfiltern outn inp sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 * RF shunt across the inputs, 10 pF

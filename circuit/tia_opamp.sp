@@ -8,16 +8,16 @@
 xbias ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=3 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * Filter the mirror gate to keep the bias block's noise out of the common mode.
-* 106 kohm and about 15 pF with the mirror gates: corner near 0.1 MHz
+* 106 kohm and about 15 pF with the mirror gates, corner near 0.1 MHz
 xbiasfilter ib biasgate vss sky130_fd_pr__res_high_po w=0.35 l=105
 xbiasbypass biasgate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* 60 fingers: 300 uA tail
+* 300 uA tail in 60 fingers
 xtail tail biasgate vdd vdd sky130_fd_pr__pfet_01v8 w=960 l=2 nf=60 ad=278.4 as=278.4 pd=1920.58 ps=1920.58
 
 * input pair
-* 800 um x 1 um: gm/Id near 15 at 150 uA for 4.5 nV/sqrt(Hz) at the op-amp input, and an
-* output conductance low enough for a first-stage gain near 50
+* 800 um x 1 um at gm/Id near 15 and 150 uA, for 4.5 nV/sqrt(Hz) at the op-amp input and a
+* first-stage gain near 50
 xinp firstn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=800 l=1 nf=160 ad=232 as=232 pd=1600.58 ps=1600.58
 xinn firstp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=800 l=1 nf=160 ad=232 as=232 pd=1600.58 ps=1600.58
 
@@ -53,7 +53,7 @@ xsourcep outp ib vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=2 nf=30 ad=139.2 as=139
 xsourcen outn ib vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=2 nf=30 ad=139.2 as=139.2 pd=960.58 ps=960.58
 
 * Miller compensation
-* 0.65 pF: gain near 160 at 2 MHz for a TIA input near 120 ohm
+* 0.65 pF for a gain near 160 at 2 MHz and a TIA input near 120 ohm
 xzerop outp millerp vss sky130_fd_pr__res_high_po w=1 l=4
 xzeron outn millern vss sky130_fd_pr__res_high_po w=1 l=4
 xmillerp millerp firstn sky130_fd_pr__cap_mim_m3_1 w=18 l=18
@@ -61,7 +61,7 @@ xmillern millern firstp sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
 * common-mode reference filter
 * The VGA's common-mode amplifier and the divider's own noise reach vcm, and the
-* output common mode follows it. 420 kohm and 1 pF: corner near 0.4 MHz
+* output common mode follows it. 420 kohm and 1 pF filter it from 0.4 MHz.
 xreferencefilter vcm reference vss sky130_fd_pr__res_high_po w=0.35 l=420
 xreferencecap reference vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 

@@ -3,7 +3,7 @@
 .subckt vga_network inp inn sump sumn outp outn gain1 gain0 vdd vss
 
 * input coupling
-* 50 pF: 170 kHz corner with the 19 kohm input leg at maximum gain
+* 50 pF, 170 kHz corner with the 19 kohm input leg at maximum gain
 xcouplep inp coupledp sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 xcouplen inn coupledn sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 

@@ -6,10 +6,10 @@ fukuro-rx model bench: front-end transient with the running mixer
 .options klu
 
 .param f_lo=2.438e9 f_rf=2.440e9 f_if=2e6 t_edge=20p
-* -80 dBm available: 63.2 uV EMF behind 50 ohm
+* -80 dBm available, 63.2 uV EMF behind 50 ohm
 .param vs_peak=63.2u
 * IF current injected between the core and the TIA at twice the IF
-* 1 uA: about 0.1 mV across the TIA inputs and 0.1 V at the VGA output, which stays linear
+* 1 uA gives about 0.1 mV across the TIA inputs and 0.1 V at the VGA output, which stays linear.
 .param i_inject=1u
 .csparam f_if={f_if}
 .csparam vs_peak={vs_peak}
@@ -49,7 +49,7 @@ rlon lo_n_src lo_n 50
 
 * injected difference current for the mixer's admittance
 * The admittance is read at twice the IF, so that one window holds the tone's response and
-* the injection's. It is flat there: the core's IF ports see the LNTA through the switches.
+* the injection's. It is flat there, because the core's IF ports see the LNTA through the switches.
 iinject if_n if_p dc 0 sin(0 {i_inject} {2*f_if})
 
 .control
