@@ -203,3 +203,5 @@ These rows stand in the sign-off's pending list as it read when this file was ge
 |---|---|
 | decode8_glitch | make decode8 at tt (runs/decode8.txt) receives 10110100, but bit 2, the first 0 after the first 1 with the threshold starting from rest, changes level inside its middle half: 1 error; the cause (the envelope falls slowly towards a threshold still low from rest) is in doc/failures/decode8-first-zero.md, no fix has been tried |
 | ci_cpu_budget | missed after four recorded attempts: the receiver's sign-off took 279 CPU minutes of ngspice in run F (signoff run signoff/rx.toml on 29833e8), about 287 with the core's, above the budget of about 180, so a 2-core machine would need about 145 minutes against CI's 120; the seven decode runs take 141 of them, the model bench 27 and its planted fault 29; attempts: reltol 1e-3 in every decode transient (kept), a wider step cap and a breakpoint-free LO (no gain), trtol 20 (taken out), chgtol, trtol, gear and step-cap trials on the decode deck (best within 0.1 dB saves about 15%, not taken; doc/failures/decode-run-time.md) |
+| iip3_stretch | stretch row iip3 missed: -33.3 dBm at ss_cold and -30.9 dBm at tt against at least -30 (model, run F; -29.1 at ss_hot and -29.0 at ff_hot meet it); the TIA and VGA outputs carry the 5 and 8 MHz tones with little filtering; no attempt made |
+| nf_stretch | stretch row nf_stretch missed: 11.08 dB at ss_hot against at most 10 (extracted, run F; 9.35, 9.77 and 9.39 dB at tt, ss_cold and ff_hot meet it); attempt 1 was the low-noise TIA op-amp |
