@@ -135,6 +135,8 @@ class ReceiverModel:
     threshold_fraction: float = 0.5
     source_resistance: float = 50.0
     iip3_dbm: float | None = None
+    # (bit, fraction) at each bit of a repeated pattern, in place of threshold_fraction
+    bit_fractions: tuple | None = None
 
     def __post_init__(self):
         if not isinstance(self.corner, str) or not self.corner:
@@ -149,6 +151,14 @@ class ReceiverModel:
             raise MeasurementError(f"threshold fraction {self.threshold_fraction} is not between 0 and 1")
         if self.iip3_dbm is not None:
             finite(self.iip3_dbm, "IIP3")
+        if self.bit_fractions is not None:
+            object.__setattr__(self, "bit_fractions", tuple((int(bit), float(fraction)) for bit, fraction in self.bit_fractions))
+            bits = [bit for bit, _ in self.bit_fractions]
+            if not set(bits) == {0, 1}:
+                raise MeasurementError(f"bit fractions {self.bit_fractions!r} need a one and a zero, and bits of 0 or 1 only")
+            for _, fraction in self.bit_fractions:
+                if not 0 < finite(fraction, "bit fraction") < 1:
+                    raise MeasurementError(f"bit fraction {fraction} is not between 0 and 1")
 
     @property
     def gain(self):
@@ -180,7 +190,19 @@ class ReceiverModel:
         return self.threshold_fraction * self.output_amplitude(power_dbm) + self.decision_offset + offset
 
     def ber(self, power_dbm, offset=0.0):
-        return bit_error_rate(self.output_amplitude(power_dbm), self.noise_sigma(), self.threshold(power_dbm, offset))
+        """Return the BER with ones and zeros equally likely, each averaged over its bits of the pattern."""
+        amplitude, sigma = self.output_amplitude(power_dbm), self.noise_sigma()
+        if self.bit_fractions is None:
+            return bit_error_rate(amplitude, sigma, self.threshold(power_dbm, offset))
+        offset = finite(offset, "comparator offset")
+        missed, false = [], []
+        for bit, fraction in self.bit_fractions:
+            threshold = fraction * amplitude + self.decision_offset + offset
+            if bit:
+                missed.append(rician_below(threshold, amplitude, sigma))
+            else:
+                false.append(rayleigh_exceed(threshold, sigma))
+        return 0.5 * (sum(missed) / len(missed) + sum(false) / len(false))
 
     def worst_ber(self, power_dbm, offset):
         return max(self.ber(power_dbm, offset), self.ber(power_dbm, -offset))

@@ -195,12 +195,58 @@ def comparator_trip(folder):
     return float(match.group(1)) / 1000
 
 
-# thr sits 2/3 of the way from rep to env, and 1011 holds ones three quarters of the time
+# thr sits 2/3 of the way from rep to env
 THRESHOLD_DIVIDER = 2 / 3
-PATTERN_ONES = 0.75
+
+# Pattern deck: 1011 repeated seven times after 3 us of rest
+PATTERN = (1, 0, 1, 1)
+PATTERN_REST = 3e-6
+PATTERN_BIT = 1e-6
+PATTERN_REPEATS = 7
+# The decode post judges each bit from 0.55 to 1.05 of it. The threshold is read at the middle
+# of that window, averaged over one period of the envelope's 4 MHz ripple.
+DECISION_AT = 0.8
+RIPPLE_PERIOD = 0.25e-6
+
+
+def window_mean(time, trace, start, stop, name):
+    """Time average of trace from start to stop."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise MeasurementError(f"{name} holds fewer than 3 points from {start * 1e6:.3g} to {stop * 1e6:.3g} us")
+    span = time[inside][-1] - time[inside][0]
+    return float(np.trapezoid(trace[inside], time[inside]) / span)
+
+
+def bit_fractions(folder):
+    """Threshold at each bit of the last 1011, as a fraction of the envelope step of its ones."""
+    name = "pattern.dat"
+    table = read_table(folder / name)
+    time = real_column(table, "time", name)
+    envelope = real_column(table, "env", name)
+    threshold = real_column(table, "thr", name)
+    start = PATTERN_REST + len(PATTERN) * PATTERN_BIT * (PATTERN_REPEATS - 1)
+    last = start + (len(PATTERN) - 1 + DECISION_AT) * PATTERN_BIT + RIPPLE_PERIOD / 2
+    if time[-1] < last:
+        raise MeasurementError(f"{name} ends at {time[-1] * 1e6:.3g} us, before the last decision window does")
+
+    # Levels at rest, then at each decision instant
+    rest_envelope = window_mean(time, envelope, PATTERN_REST - 1e-6, PATTERN_REST, name)
+    rest_threshold = window_mean(time, threshold, PATTERN_REST - 1e-6, PATTERN_REST, name)
+    rises = []
+    for index in range(len(PATTERN)):
+        centre = start + (index + DECISION_AT) * PATTERN_BIT
+        window = (centre - RIPPLE_PERIOD / 2, centre + RIPPLE_PERIOD / 2)
+        rises.append((window_mean(time, envelope, *window, name) - rest_envelope,
+                      window_mean(time, threshold, *window, name) - rest_threshold))
+    step = np.mean([envelope_rise for bit, (envelope_rise, _) in zip(PATTERN, rises) if bit])
+    if not step > 0:
+        raise MeasurementError(f"{name}: the envelope does not rise in the ones")
+    return tuple((bit, threshold_rise / step) for bit, (_, threshold_rise) in zip(PATTERN, rises))
 # BER row: input power and comparator offset referred to the VGA output
 ROW_POWER_DBM = -74.0
 ROW_OFFSET = 0.015
+SOURCE_RESISTANCE = 50.0
 
 
 def fit(folder, corner):
@@ -249,6 +295,11 @@ def fit(folder, corner):
     points = [(rf_ip3, 1.0, 1.0, 1.0), (block_ip3["tia"], *gains_to(responses["tia"])), (block_ip3["lone"], *gains_to(responses["11"]))]
     iip3_dbm = amplitude_to_dbm(intercept_cascade(points))
 
+    # Threshold at each bit, at this corner's VGA amplitude for the BER row
+    amplitude = gain * math.sqrt(2 * 1e-3 * 10 ** (ROW_POWER_DBM / 10) * SOURCE_RESISTANCE)
+    run_deck(folder, "threshold_pattern.sp", deck("threshold_pattern.sp").replace("AMPLITUDE", f"{amplitude:.6g}"), ["pattern.dat"])
+    fractions = bit_fractions(folder)
+
     trip = comparator_trip(folder)
     model = ReceiverModel(
         corner=corner,
@@ -256,7 +307,7 @@ def fit(folder, corner):
         noise_figure_db=10 * math.log10(noise_factor),
         noise_bandwidth_hz=noise_bandwidth(frequency, responses["11"], f_if),
         decision_offset=trip * (1 - THRESHOLD_DIVIDER),
-        threshold_fraction=THRESHOLD_DIVIDER * PATTERN_ONES,
+        bit_fractions=fractions,
         iip3_dbm=iip3_dbm,
     )
 
@@ -272,7 +323,8 @@ def fit(folder, corner):
         "noise_bandwidth_hz": model.noise_bandwidth_hz,
         "trip": trip,
         "decision_offset": model.decision_offset,
-        "threshold_fraction": model.threshold_fraction,
+        "bit_fractions": [list(pair) for pair in model.bit_fractions],
+        "pattern_amplitude": amplitude,
         "iip3_dbm": iip3_dbm,
         "rf_ip3_dbm": amplitude_to_dbm(rf_ip3),
         "tia_output_ip3": block_ip3["tia"],
@@ -315,6 +367,8 @@ def main():
     print(f"conversion gain {model.gain_db:.2f} dB (model), {record['transistor_gain_db']:.2f} dB (transistors)")
     print(f"noise figure {model.noise_figure_db:.2f} dB, IF noise bandwidth {model.noise_bandwidth_hz / 1e6:.3g} MHz")
     print(f"demodulator trip {record['trip'] * 1e3:.2f} mV, decision offset {model.decision_offset * 1e3:.2f} mV at the VGA output")
+    levels = " ".join(f"{fraction:.3f}" for _, fraction in model.bit_fractions)
+    print(f"threshold at the bits of 1011 with {record['pattern_amplitude'] * 1e3:.4g} mV at the VGA output: {levels} of the one level")
     print(f"intercepts: LNTA {record['rf_ip3_dbm']:.1f} dBm at the pin, TIA {record['tia_output_ip3'] * 1e3:.4g} mV and VGA {record['vga_output_ip3'] * 1e3:.4g} mV at their outputs")
     print(f"sensitivity {sensitivity:.2f} dBm at a BER of 1e-3 with {ROW_OFFSET * 1e3:.0f} mV offset")
     print(f"gain_error_db = {abs(model.gain_db - record['transistor_gain_db']):.6g}")

@@ -19,7 +19,7 @@ OFFSET_SIGMA = 0.005
 DRAWS = 1000
 SEED = 7
 
-FIELDS = ["gain_db", "noise_figure_db", "noise_bandwidth_hz", "decision_offset", "threshold_fraction", "iip3_dbm"]
+FIELDS = ["gain_db", "noise_figure_db", "noise_bandwidth_hz", "decision_offset", "iip3_dbm"]
 
 USAGE = """usage: python3 -m fukuro.model_report RUN_FOLDER CSV_FILE
 Reads model.json of every corner under RUN_FOLDER/spec/model, prints BER against input
@@ -43,6 +43,19 @@ def load_model(path):
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise MeasurementError(f"{path}: {field} is {value!r}, not a number")
         values[field] = float(value)
+
+    # Threshold at each bit of the pattern, or one fraction for every bit in older records
+    if "bit_fractions" in record:
+        pairs = record["bit_fractions"]
+        if not isinstance(pairs, list) or not all(isinstance(pair, list) and len(pair) == 2 for pair in pairs):
+            raise MeasurementError(f"{path}: bit_fractions is {pairs!r}, not a list of [bit, fraction] pairs")
+        if not all(isinstance(item, (int, float)) and not isinstance(item, bool) for pair in pairs for item in pair):
+            raise MeasurementError(f"{path}: bit_fractions holds something other than numbers")
+        values["bit_fractions"] = tuple(tuple(pair) for pair in pairs)
+    elif isinstance(record.get("threshold_fraction"), (int, float)) and not isinstance(record["threshold_fraction"], bool):
+        values["threshold_fraction"] = float(record["threshold_fraction"])
+    else:
+        raise MeasurementError(f"{path} lacks bit_fractions and threshold_fraction")
     return ReceiverModel(corner=record["corner"], **values)
 
 

@@ -140,3 +140,36 @@ def test_yield_refuses_no_draws():
 def test_garbled_model_fails(changes):
     with pytest.raises(MeasurementError):
         nominal(**changes)
+
+
+def test_bit_fractions_of_one_half_match_the_single_fraction():
+    single = nominal(threshold_fraction=0.5)
+    pattern = nominal(bit_fractions=((1, 0.5), (0, 0.5), (1, 0.5), (1, 0.5)))
+    for power in (-80.0, -74.0, -70.0):
+        assert pattern.ber(power, 0.004) == pytest.approx(single.ber(power, 0.004), rel=1e-12)
+
+
+def test_bit_fractions_average_ones_and_zeros_apart():
+    model = nominal(bit_fractions=((1, 0.6), (0, 0.3), (1, 0.5)))
+    amplitude, sigma = model.output_amplitude(-74.0), model.noise_sigma()
+    offset = 0.002
+    missed = [rician_below(f * amplitude + 3e-3 + offset, amplitude, sigma) for f in (0.6, 0.5)]
+    false = rayleigh_exceed(0.3 * amplitude + 3e-3 + offset, sigma)
+    expected = 0.5 * (sum(missed) / 2 + false)
+    assert model.ber(-74.0, offset) == pytest.approx(expected, rel=1e-12)
+
+    # the order of the bits does not matter
+    swapped = nominal(bit_fractions=((1, 0.5), (1, 0.6), (0, 0.3)))
+    assert swapped.ber(-74.0, offset) == pytest.approx(expected, rel=1e-12)
+
+
+def test_a_high_threshold_on_a_one_costs_more_than_the_same_on_a_zero_saves():
+    flat = nominal(bit_fractions=((1, 0.5), (0, 0.5)))
+    high = nominal(bit_fractions=((1, 0.65), (0, 0.5)))
+    assert high.ber(-76.0) > flat.ber(-76.0)
+
+
+@pytest.mark.parametrize("fractions", [((1, 0.5), (1, 0.5)), ((0, 0.5),), ((1, 1.2), (0, 0.5)), ((1, 0.5), (2, 0.5)), ((1, math.nan), (0, 0.5))])
+def test_bad_bit_fractions_fail(fractions):
+    with pytest.raises(MeasurementError):
+        nominal(bit_fractions=fractions)

@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from fukuro.model_bench import front_end, magnitude_at, noise_bandwidth
+from fukuro.model_bench import bit_fractions, front_end, magnitude_at, noise_bandwidth
 from fukuro.model_report import load_model
 from fukuro.records import MeasurementError
 
@@ -90,3 +90,54 @@ def test_model_record_missing_or_garbled(tmp_path):
         load_model(path)
     with pytest.raises(MeasurementError, match="missing"):
         load_model(tmp_path / "none.json")
+
+
+def write_pattern(folder, rises, step=0.2, end=31e-6):
+    """Write a pattern record whose threshold holds a known rise over each bit of the last 1011."""
+    time = np.arange(0.0, end, 10e-9)
+    ones = np.zeros_like(time)
+    threshold = np.full_like(time, 0.52)
+    for repeat in range(7):
+        for index, bit in enumerate((1, 0, 1, 1)):
+            start = 3e-6 + (4 * repeat + index) * 1e-6
+            inside = (time >= start) & (time < start + 1e-6)
+            ones[inside] = bit
+            if repeat == 6:
+                threshold[inside] += rises[index]
+    # envelope step with a 4 MHz ripple of a quarter of the step in the ones
+    envelope = 0.5 + ones * step * (1 + 0.25 * np.sin(2 * math.pi * 4e6 * time))
+    np.savetxt(folder / "pattern.dat", np.column_stack([time, envelope, threshold]), header="time env thr", comments="")
+
+
+def test_bit_fractions_known_answer(tmp_path):
+    write_pattern(tmp_path, [0.12, 0.06, 0.10, 0.11])
+    fractions = bit_fractions(tmp_path)
+    assert [bit for bit, _ in fractions] == [1, 0, 1, 1]
+    assert [fraction for _, fraction in fractions] == pytest.approx([0.6, 0.3, 0.5, 0.55], abs=5e-3)
+
+
+def test_bit_fractions_short_or_flat_record_fails(tmp_path):
+    write_pattern(tmp_path, [0.1, 0.05, 0.1, 0.1], end=20e-6)
+    with pytest.raises(MeasurementError, match="ends at"):
+        bit_fractions(tmp_path)
+    write_pattern(tmp_path, [0.1, 0.05, 0.1, 0.1], step=0.0)
+    with pytest.raises(MeasurementError, match="does not rise"):
+        bit_fractions(tmp_path)
+    (tmp_path / "pattern.dat").write_text("time env thr\n1 x 2\n")
+    with pytest.raises(MeasurementError):
+        bit_fractions(tmp_path)
+
+
+def test_model_record_with_bit_fractions(tmp_path):
+    record = {"corner": "ss_hot", "gain_db": 64.0, "noise_figure_db": 10.8, "noise_bandwidth_hz": 4.5e6,
+              "decision_offset": 0.009, "iip3_dbm": -29.0, "bit_fractions": [[1, 0.63], [0, 0.33], [1, 0.47], [1, 0.58]]}
+    path = tmp_path / "model.json"
+    path.write_text(json.dumps(record))
+    assert load_model(path).bit_fractions == ((1, 0.63), (0, 0.33), (1, 0.47), (1, 0.58))
+
+    path.write_text(json.dumps({**record, "bit_fractions": [[1, "high"], [0, 0.3]]}))
+    with pytest.raises(MeasurementError, match="other than numbers"):
+        load_model(path)
+    path.write_text(json.dumps({key: value for key, value in record.items() if key != "bit_fractions"}))
+    with pytest.raises(MeasurementError, match="lacks bit_fractions"):
+        load_model(path)
