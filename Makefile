@@ -27,12 +27,12 @@ typical: extracted
 
 corners: extracted
 	@mkdir -p $(RUNS)
-	@echo "# make corners, decode of 1011 at -70 dBm; made by make corners" > $(RUNS)/corners.txt
+	@echo "# make corners on commit $$(git describe --always --dirty), $$(date -u +%F): decode of 1011 at -70 dBm at $(CORNERS), extracted core" > $(RUNS)/corners.txt
 	python3 scripts/follow.py --out build/corners signoff sim $(CONFIG) decode --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 -j 4 2>&1 | tee -a $(RUNS)/corners.txt
 
 mc: extracted
 	@mkdir -p $(RUNS)
-	@echo "# make mc VDD=$(VDD) SEED=$(SEED) SAMPLES=$(SAMPLES) CORNER=$(CORNER); made by make mc" > $(RUNS)/mc.txt
+	@echo "# make mc VDD=$(VDD) SEED=$(SEED) SAMPLES=$(SAMPLES) CORNER=$(CORNER) on commit $$(git describe --always --dirty), $$(date -u +%F): decode of 1011 at -70 dBm, the plain run and $(SAMPLES) mismatch samples, extracted core" > $(RUNS)/mc.txt
 	python3 scripts/follow.py --out build/mc signoff sim $(CONFIG) decode --corner $(CORNER) --at vdd=$(VDD) --samples $(SAMPLES) --seed $(SEED) 2>&1 | tee -a $(RUNS)/mc.txt
 
 decode8: extracted
