@@ -37,8 +37,8 @@ mc: extracted
 
 decode8: extracted
 	@mkdir -p $(RUNS)
-	@echo "# make decode8 CORNER=$(CORNER), 10110100 with the threshold from rest; made by make decode8" > $(RUNS)/decode8.txt
-	python3 scripts/follow.py --out build/decode8 signoff sim $(CONFIG) decode8 --corner $(CORNER) 2>&1 | tee -a $(RUNS)/decode8.txt
+	@echo "# make decode8 CORNER=$(CORNER) on commit $$(git describe --always --dirty), $$(date -u '+%Y-%m-%d %H:%M UTC'): 10110100 with the threshold from rest" >> $(RUNS)/decode8.txt
+	python3 scripts/follow.py --out build/decode8/$(CORNER) signoff sim $(CONFIG) decode8 --corner $(CORNER) 2>&1 | tee -a $(RUNS)/decode8.txt
 
 mismatch: extracted
 	@mkdir -p $(RUNS)

@@ -17,8 +17,9 @@ XL1 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.
 XL2 first mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * gain stage
-* 16/4 at 20 uA, the mirror's current density, for no systematic offset
-XG1 second first vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 4/1 at 20 uA, the mirror's W/L for no systematic offset
+* Its gate is the load on first, so first climbs back from ground within 0.1 us after a one.
+XG1 second first vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XG2 second ib vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * output inverters

@@ -57,7 +57,9 @@ XC2R rep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * 1.63 and 3.26 Mohm, so thr sits 2/3 of the way from rep to env
 XRA env thr vss sky130_fd_pr__res_high_po w=0.35 l=1640
 XRB thr rep vss sky130_fd_pr__res_high_po w=0.35 l=3280
-* 9.8 pF on 1.09 Mohm for 11 us
-XCT thr vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* 0.8 pF on 1.09 Mohm, about 1.1 us with the comparator input
+* A burst from rest needs thr well up within its first bit, so that the
+* envelope of the first zero crosses it early on its fall.
+XCT thr vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 .ends envelope
