@@ -35,10 +35,13 @@ mc: extracted
 	@echo "# make mc VDD=$(VDD) SEED=$(SEED) SAMPLES=$(SAMPLES) CORNER=$(CORNER); made by make mc" > $(RUNS)/mc.txt
 	python3 scripts/follow.py --out build/mc signoff sim $(CONFIG) decode --corner $(CORNER) --at vdd=$(VDD) --samples $(SAMPLES) --seed $(SEED) 2>&1 | tee -a $(RUNS)/mc.txt
 
+# Collect each corner's block apart and append it whole, pass or fail, so that
+# corners run side by side keep their blocks apart.
 decode8: extracted
-	@mkdir -p $(RUNS)
-	@echo "# make decode8 CORNER=$(CORNER) on commit $$(git describe --always --dirty), $$(date -u '+%Y-%m-%d %H:%M UTC'): 10110100 with the threshold from rest" >> $(RUNS)/decode8.txt
-	python3 scripts/follow.py --out build/decode8/$(CORNER) signoff sim $(CONFIG) decode8 --corner $(CORNER) 2>&1 | tee -a $(RUNS)/decode8.txt
+	@mkdir -p $(RUNS) build/decode8
+	@echo "# make decode8 CORNER=$(CORNER) on commit $$(git describe --always --dirty), $$(date -u '+%Y-%m-%d %H:%M UTC'): 10110100 with the threshold from rest" > build/decode8/$(CORNER).txt
+	python3 scripts/follow.py --out build/decode8/$(CORNER) signoff sim $(CONFIG) decode8 --corner $(CORNER) 2>&1 | tee -a build/decode8/$(CORNER).txt; \
+	status=$$?; cat build/decode8/$(CORNER).txt >> $(RUNS)/decode8.txt; exit $$status
 
 mismatch: extracted
 	@mkdir -p $(RUNS)

@@ -37,9 +37,11 @@ XRL ddet vss vss sky130_fd_pr__res_high_po w=1 l=286
 * envelope low-pass
 * 1 pF on 93 kohm, first pole at 1.7 MHz
 XC1 ddet vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* 61 kohm into 0.2 pF plus the comparator input
+* 61 kohm into 0.34 pF plus the comparator input
+* The comparator's input adds little Miller capacitance, so the second pole rests
+* on this capacitor; 0.34 pF keeps the 4 MHz ripple near a third of the step.
 XR2 ddet env vss sky130_fd_pr__res_high_po w=1 l=187
-XC2 env vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC2 env vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 
 * no-signal replica
 * Diode-connected, so its drain level is the follower gate bias.
@@ -51,15 +53,15 @@ XRLR bias offset vss sky130_fd_pr__res_high_po w=1 l=286
 XROFF offset vss vss sky130_fd_pr__res_high_po w=1 l=4.5
 XC1R bias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XR2R bias rep vss sky130_fd_pr__res_high_po w=1 l=187
-XC2R rep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC2R rep vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 
 * threshold low-pass
 * 1.63 and 3.26 Mohm, so thr sits 2/3 of the way from rep to env
 XRA env thr vss sky130_fd_pr__res_high_po w=0.35 l=1640
 XRB thr rep vss sky130_fd_pr__res_high_po w=0.35 l=3280
-* 0.8 pF on 1.09 Mohm, about 1.1 us with the comparator input
+* 0.58 pF on 1.09 Mohm, about 0.9 us with the comparator input
 * A burst from rest needs thr well up within its first bit, so that the
 * envelope of the first zero crosses it early on its fall.
-XCT thr vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCT thr vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 
 .ends envelope
