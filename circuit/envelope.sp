@@ -59,9 +59,11 @@ XC2R rep vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 * 1.63 and 3.26 Mohm, so thr sits 2/3 of the way from rep to env
 XRA env thr vss sky130_fd_pr__res_high_po w=0.35 l=1640
 XRB thr rep vss sky130_fd_pr__res_high_po w=0.35 l=3280
-* 0.58 pF on 1.09 Mohm, about 0.9 us with the comparator input
+* 0.88 pF on 1.09 Mohm, about 1.2 us with the comparator input
 * A burst from rest needs thr well up within its first bit, so that the
-* envelope of the first zero crosses it early on its fall.
-XCT thr vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+* envelope of the first zero crosses it early on its fall. A shorter time
+* constant lets thr swing with the pattern, and a one after two ones then
+* meets a threshold that costs sensitivity.
+XCT thr vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 
 .ends envelope
