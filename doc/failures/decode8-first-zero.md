@@ -19,29 +19,59 @@ Later zeros saw a higher threshold and fell sooner. The IF chain added 0.12 to 0
 
 | Device | Was | Now | Why |
 |---|---|---|---|
-| XCT (envelope, threshold capacitor) | 9.8 pF | 0.58 pF | Time constant about 0.9 us with the comparator input, so `thr` covers 65 to 75% of its way to the level of a long run of ones within the first bit |
+| XCT (envelope, threshold capacitor) | 9.8 pF | 0.88 pF | Time constant about 1.2 us with the comparator input, so `thr` covers about 60% of its way to the level of a long run of ones within the first bit |
 | XG1 (comparator, gain-stage nfet) | 16/4 | 4/1 | Same W/L and current density as the mirror, a sixteenth of the gate, so `first` climbs back within 0.1 us |
 | XC2, XC2R (envelope, second pole on env and rep) | 0.2 pF | 0.34 pF | The smaller XG1 took Miller capacitance off the comparator input; this restores the 4 MHz ripple (see the note "Envelope ripple above the plan's aim") |
 
-The threshold is still a linear RC low-pass of the envelope, 2/3 of the way from `rep` to `env`. With a 0.9 us filter it follows the pattern more closely than before: a long run of ones takes it up to 2/3 of the envelope step and a long run of zeros back down to the no-signal level. Its settled level for 1011 is still half the step on average. The built-in decision offset is unchanged.
+The threshold is still a linear RC low-pass of the envelope, 2/3 of the way from `rep` to `env`, and the built-in decision offset is unchanged.
+
+## Cost in sensitivity
+
+A short threshold filter follows the pattern. In a steady 1011 its level at 0.8 of each bit, as a fraction of the one level (2/3 of the filter's state), is 0.63, 0.33, 0.47 and 0.58 with a 1.2 us filter, against 0.52, 0.49, 0.49 and 0.51 with the 11 us filter. The third one of a run and the zero meet the tightest thresholds. The receiver model assumes 0.5 for every bit, so it does not see this.
+
+Feeding these fractions bit by bit into the model's decision (Rician ones, Rayleigh zeros, comparator offset of 15 mV on the worse side), with the parameters that run F fitted at each corner, gives:
+
+| Corner | BER at -74 dBm, fraction 0.5 | 11 us filter | 1.2 us filter | 0.9 us filter |
+|---|---|---|---|---|
+| tt | 3.0e-12 | 2.2e-11 | 1.1e-5 | 5.7e-5 |
+| ss_cold | 2.8e-11 | 1.7e-10 | 3.3e-5 | 1.5e-4 |
+| ss_hot | 5.8e-8 | 1.7e-7 | 7.1e-4 | 2.0e-3 |
+| ff_hot | 2.2e-10 | 1.1e-9 | 6.4e-5 | 2.5e-4 |
+
+The sensitivity for a BER of 1e-3 at ss_hot moves from -76.2 dBm to -74.1 dBm with the 1.2 us filter. A 0.9 us filter, tried first (975781b), gave more margin on the first fall but broke the 1e-3 at ss_hot, so the capacitor went up to 0.88 pF. The fractions are from a first-order filter at the plan's ratio, not from a transistor run.
+
+A linear filter cannot both reach the burst's level in one bit and hold still over a pattern. A threshold that tracks quickly only while `data` is high and holds while it is low would keep every bit near 0.5. It needs `data` inside the envelope block, which is a port change at the receiver's top level.
 
 ## Runs that show it
 
 | Run | Corner | Commit | Result | Falls after each run of ones (us) | User CPU |
 |---|---|---|---|---|---|
 | `make decode8` | tt | 24b4bd4 | 10110100, bit 2 unsteady, 1 error | 0.67, 0.52, 0.47 | not recorded (23.5 min of wall time) |
-| `make decode8` | tt | 975781b | 10110100, no unsteady bit, 0 errors | 0.33, 0.25, 0.29 | 14.9 min |
-| `make decode8 CORNER=ss_cold` | ss_cold | 975781b | 10110100, no unsteady bit, 0 errors | 0.45, 0.32, 0.37 | 14.4 min |
+| `make decode8` | tt | 975781b (0.9 us) | 10110100, 0 errors | 0.33, 0.25, 0.29 | 14.9 min |
+| `make decode8 CORNER=ss_cold` | ss_cold | 975781b (0.9 us) | 10110100, 0 errors | 0.45, 0.32, 0.37 | 14.4 min |
+| `make decode8 CORNER=ss_hot` | ss_hot | e97e665 (0.9 us) | 10110100, 0 errors | 0.49, 0.35, 0.40 | 14.3 min |
+| `make decode8` | tt | 18300d4 (1.2 us) | TT_RESULT | TT_FALLS | TT_CPU |
+| `make decode8 CORNER=ss_cold` | ss_cold | 18300d4 (1.2 us) | SC_RESULT | SC_FALLS | SC_CPU |
 
-The records are in runs/decode8.txt, and the edges were read from build/decode8/CORNER/spec/decode8/CORNER/decode.dat. The rises came 0.07 to 0.20 us after each burst of ones started at tt and 0.11 to 0.26 us at ss_cold, and `data` stayed low before the burst. The first fall at ss_cold leaves 0.10 us to the start of bit 2's middle half.
+The records are in runs/decode8.txt, and the edges were read from build/decode8/CORNER/spec/decode8/CORNER/decode.dat. RISES_TEXT
 
-The locked rows on 975781b, each run with `signoff sim signoff/rx.toml BENCH --corner CORNER` on the extracted core:
+The locked rows, each run with `signoff sim signoff/rx.toml BENCH --corner CORNER` on the extracted core:
 
-| Bench | Corner | Result | CPU |
-|---|---|---|---|
-| decode, `--samples 0` | tt | 1011, 0 errors | 11.7 min |
-| threshold, 30 samples | ss_cold | sigma 2.68 mV (2.39 mV before), trip 10.0 to 22.1 mV | 4.8 min |
+| Bench | Corner | Commit | Result | User CPU |
+|---|---|---|---|---|
+| decode, `--samples 0` | tt | 975781b | 1011, 0 errors | 11.7 min |
+| decode, `--samples 0` | ss_cold | 975781b | 1011, 0 errors | 10.4 min |
+| decode, `--samples 0` | ss_hot | 975781b | 1011, 0 errors | 10.3 min |
+| decode, `--samples 3` | ss_cold | e97e665 | 1011, 0 errors in the plain run and in each of 3 samples | 45.4 min for the four |
+| threshold, 30 samples | ss_cold | 975781b | sigma 2.68 mV, trip 10.0 to 22.1 mV | 4.8 min |
+| threshold, 30 samples | ss_cold | 18300d4 | THR_RESULT | THR_CPU |
+| decode, `--samples 0` | tt | 18300d4 | DT_RESULT | DT_CPU |
+| decode, `--samples 0` | ss_cold | 18300d4 | DSC_RESULT | DSC_CPU |
+
+Before the change the threshold spread at ss_cold was 2.39 mV. Commits 975781b and e97e665 hold the same circuit (a 0.9 us filter).
 
 ## How the fix was found
 
-A scratch deck that is not kept drove the envelope, comparator and bias blocks with a 2 MHz burst through 200 ohm a side, as in the threshold bench, and ran in about 2 s. A second scratch deck put the TIA and VGA in front, driven by an IF current across 760 ohm (the running mixer's IF resistance), and reproduced the chain's falls at tt within 0.02 us (0.69, 0.51 and 0.45 us on 24b4bd4) in about 30 s. On 24b4bd4 that deck gave three errors at ss_cold with 200 mV at the VGA output. The threshold capacitor alone (0.8 to 1.8 pF) put the first fall at ss_cold 0.37 to 0.47 us after the bit in the first deck, which the IF chain's 0.12 us takes close to or past 0.55 us, so the gain-stage nfet was made small as well. With the final sizes the first deck decoded 10110100, 1011 four times, 10000000011 and 11111111010 from rest at tt, ss_cold, ss_hot and ff_hot with 60, 200 and 600 mV at its input, but for one case that the deck alone makes: at ff_hot with 600 mV, `data` rose 0.05 us after the edge of bit 10, inside the end of bit 9's judged window, which the chain's own delay of more than 0.1 us keeps clear of. The second deck, at 1.0 uA (about 160 mV at the VGA output) at ss_cold and ss_hot and 1.23 uA (205 mV) at tt, put the first fall at 0.32, 0.42 and 0.45 us.
+A scratch deck that is not kept drove the envelope, comparator and bias blocks with a 2 MHz burst through 200 ohm a side, as in the threshold bench, and ran in about 2 s. A second scratch deck put the TIA and VGA in front, driven by an IF current across 760 ohm (the running mixer's IF resistance), and reproduced the chain's falls at tt within 0.02 us (0.69, 0.51 and 0.45 us on 24b4bd4) in about 30 s. It reads the first fall 0.03 to 0.04 us early at ss_cold and ss_hot. On 24b4bd4 it gave three errors at ss_cold with 200 mV at the VGA output.
+
+The threshold capacitor alone (0.8 to 1.8 pF) put the first fall at ss_cold 0.37 to 0.47 us after the bit in the first deck, which the IF chain's 0.12 us takes close to or past 0.55 us, so the gain-stage nfet was made small as well. With the final sizes the second deck, at 1.0 uA (about 160 mV at the VGA output) at ss_cold and ss_hot and 1.23 uA (205 mV) at tt, put the first fall at 0.34, 0.45 and 0.49 us. The first deck decoded 10110100, 1011 four times, 10000000011 and 11111111010 from rest at tt, ss_cold, ss_hot and ff_hot with 60, 200 and 600 mV at its input, except at tt and ff_hot with 600 mV, where `data` rose 0.05 us after the edge of bit 10 of 10000000011, inside the end of bit 9's judged window. That case comes from the deck alone, because the chain's own delay of more than 0.1 us keeps the rise clear of it.
