@@ -12,7 +12,7 @@ Ienv ib_env 0 10u
 Icmp ib_cmp 0 10u
 
 * IF tone with a triangular amplitude ramp
-* The ramp is 30 times slower than the threshold filter, so thr follows it and its lag cancels in the mean of the two crossings.
+* The ramp is 250 times slower than the threshold filter, so thr follows it and its lag cancels in the mean of the two crossings.
 Vamp amp 0 pwl(0 0 {ramp} {peak} {2*ramp} 0)
 Bp sp cm v=0.5*v(amp)*sin(2*pi*2e6*time)
 Bn sn cm v=-0.5*v(amp)*sin(2*pi*2e6*time)

@@ -50,10 +50,10 @@ A linear filter cannot both reach the burst's level in one bit and hold still ov
 | `make decode8` | tt | 975781b (0.9 us) | 10110100, 0 errors | 0.33, 0.25, 0.29 | 14.9 min |
 | `make decode8 CORNER=ss_cold` | ss_cold | 975781b (0.9 us) | 10110100, 0 errors | 0.45, 0.32, 0.37 | 14.4 min |
 | `make decode8 CORNER=ss_hot` | ss_hot | e97e665 (0.9 us) | 10110100, 0 errors | 0.49, 0.35, 0.40 | 14.3 min |
-| `make decode8` | tt | 18300d4 (1.2 us) | TT_RESULT | TT_FALLS | TT_CPU |
-| `make decode8 CORNER=ss_cold` | ss_cold | 18300d4 (1.2 us) | SC_RESULT | SC_FALLS | SC_CPU |
+| `make decode8` | tt | 18300d4 (1.2 us) | 10110100, 0 errors | 0.36, 0.25, 0.29 | 14.8 min |
+| `make decode8 CORNER=ss_cold` | ss_cold | 18300d4 (1.2 us) | 10110100, 0 errors | 0.49, 0.33, 0.37 | 14.1 min |
 
-The records are in runs/decode8.txt, and the edges were read from build/decode8/CORNER/spec/decode8/CORNER/decode.dat. RISES_TEXT
+The records are in runs/decode8.txt, and the edges were read from build/decode8/CORNER/spec/decode8/CORNER/decode.dat. With the 1.2 us filter, `data` rose 0.06 to 0.21 us after each burst of ones started at tt and 0.11 to 0.27 us at ss_cold, and stayed low before the burst. The first fall at ss_cold leaves 0.065 us to the start of bit 2's middle half.
 
 The locked rows, each run with `signoff sim signoff/rx.toml BENCH --corner CORNER` on the extracted core:
 
@@ -64,11 +64,11 @@ The locked rows, each run with `signoff sim signoff/rx.toml BENCH --corner CORNE
 | decode, `--samples 0` | ss_hot | 975781b | 1011, 0 errors | 10.3 min |
 | decode, `--samples 3` | ss_cold | e97e665 | 1011, 0 errors in the plain run and in each of 3 samples | 45.4 min for the four |
 | threshold, 30 samples | ss_cold | 975781b | sigma 2.68 mV, trip 10.0 to 22.1 mV | 4.8 min |
-| threshold, 30 samples | ss_cold | 18300d4 | THR_RESULT | THR_CPU |
-| decode, `--samples 0` | tt | 18300d4 | DT_RESULT | DT_CPU |
-| decode, `--samples 0` | ss_cold | 18300d4 | DSC_RESULT | DSC_CPU |
+| threshold, 30 samples | ss_cold | 18300d4 | sigma 2.67 mV, trip 10.0 to 22.1 mV | 4.7 min |
+| decode, `--samples 0` | tt | 18300d4 | 1011, 0 errors | 10.4 min |
+| decode, `--samples 0` | ss_cold | 18300d4 | 1011, 0 errors | 10.1 min |
 
-Before the change the threshold spread at ss_cold was 2.39 mV. Commits 975781b and e97e665 hold the same circuit (a 0.9 us filter).
+Before the change the threshold spread at ss_cold was 2.39 mV. Commits 975781b and e97e665 hold the same circuit (a 0.9 us filter), and so do 18300d4, 934128b and 2a1dc3e (a 1.2 us filter).
 
 ## How the fix was found
 
