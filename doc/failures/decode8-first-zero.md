@@ -29,7 +29,7 @@ The threshold is still a linear RC low-pass of the envelope, 2/3 of the way from
 
 A short threshold filter follows the pattern. In a steady 1011 its level at 0.8 of each bit, as a fraction of the one level (2/3 of the filter's state), is 0.63, 0.33, 0.47 and 0.58 with a 1.2 us filter, against 0.52, 0.49, 0.49 and 0.51 with the 11 us filter. The third one of a run and the zero meet the tightest thresholds. The receiver model assumes 0.5 for every bit, so it does not see this.
 
-Feeding these fractions bit by bit into the model's decision (Rician ones, Rayleigh zeros, comparator offset of 15 mV on the worse side), with the parameters that run F fitted at each corner, gives:
+Feeding these fractions bit by bit into the model's decision functions (Rician ones, Rayleigh zeros, comparator offset of 15 mV on the worse side), with the rounded parameters that runs/model.txt prints for run F, gives the figures below. They come from a short calculation that is not kept, and its column for 0.5 differs a little from the model report because of the rounding.
 
 | Corner | BER at -74 dBm, fraction 0.5 | 11 us filter | 1.2 us filter | 0.9 us filter |
 |---|---|---|---|---|
@@ -38,7 +38,7 @@ Feeding these fractions bit by bit into the model's decision (Rician ones, Rayle
 | ss_hot | 5.8e-8 | 1.7e-7 | 7.1e-4 | 2.0e-3 |
 | ff_hot | 2.2e-10 | 1.1e-9 | 6.4e-5 | 2.5e-4 |
 
-The sensitivity for a BER of 1e-3 at ss_hot moves from -76.2 dBm to -74.1 dBm with the 1.2 us filter. A 0.9 us filter, tried first (975781b), gave more margin on the first fall but broke the 1e-3 at ss_hot, so the capacitor went up to 0.88 pF. The fractions are from a first-order filter at the plan's ratio, not from a transistor run.
+By the same calculation, the sensitivity for a BER of 1e-3 at ss_hot moves from -76.2 dBm with the 11 us filter to -74.1 dBm with the 1.2 us filter. A 0.9 us filter, tried first (975781b), gave more margin on the first fall but broke the 1e-3 at ss_hot, so the capacitor went up to 0.88 pF. The fractions are from a first-order filter at the plan's ratio, not from a transistor run.
 
 A linear filter cannot both reach the burst's level in one bit and hold still over a pattern. A threshold that tracks quickly only while `data` is high and holds while it is low would keep every bit near 0.5. It needs `data` inside the envelope block, which is a port change at the receiver's top level.
 
