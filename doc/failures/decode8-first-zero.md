@@ -68,8 +68,10 @@ The locked rows, each run with `signoff sim signoff/rx.toml BENCH --corner CORNE
 | threshold, 30 samples | ss_cold | 18300d4 | sigma 2.67 mV, trip 10.0 to 22.1 mV | 4.7 min |
 | decode, `--samples 0` | tt | 18300d4 | 1011, 0 errors | 10.4 min |
 | decode, `--samples 0` | ss_cold | 18300d4 | 1011, 0 errors | 10.1 min |
+| decode, `--samples 0` | ff_hot | 1b50ff4 | 1011, 0 errors | 11.2 min |
+| decode, `--samples 3` | ss_cold | 2a1dc3e | 1011, 0 errors in the plain run and in each of 3 samples | 42.7 min for the four |
 
-Before the change the threshold spread at ss_cold was 2.39 mV. Commits 975781b and e97e665 hold the same circuit (a 0.9 us filter), and so do 18300d4, 934128b and 2a1dc3e (a 1.2 us filter).
+Before the change the threshold spread at ss_cold was 2.39 mV. Commits 975781b and e97e665 hold the same circuit (a 0.9 us filter), and so do 18300d4 and every later commit (a 1.2 us filter). The decode at ss_hot has not been run with the 1.2 us filter.
 
 ## How the fix was found
 
