@@ -39,7 +39,7 @@ XRL ddet vss vss sky130_fd_pr__res_high_po w=1 l=286
 XC1 ddet vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * 61 kohm into 0.34 pF plus the comparator input
 * The comparator's input adds little Miller capacitance, so the second pole rests
-* on this capacitor; 0.34 pF keeps the 4 MHz ripple near a third of the step.
+* on this capacitor; 0.34 pF keeps the 4 MHz ripple near a third of the step, peak to peak.
 XR2 ddet env vss sky130_fd_pr__res_high_po w=1 l=187
 XC2 env vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 
