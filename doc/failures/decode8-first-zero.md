@@ -29,7 +29,7 @@ The threshold is still a linear RC low-pass of the envelope, 2/3 of the way from
 
 A short threshold filter follows the pattern. In a steady 1011 its level at 0.8 of each bit, as a fraction of the one level (2/3 of the filter's state), is 0.63, 0.33, 0.47 and 0.58 with a 1.2 us filter, against 0.52, 0.49, 0.49 and 0.51 with the 11 us filter. The third one of a run and the zero meet the tightest thresholds. The receiver model assumes 0.5 for every bit, so it does not see this.
 
-Feeding these fractions bit by bit into the model's decision (Rician ones, Rayleigh zeros, comparator offset of 15 mV on the worse side), with the parameters that run F fitted at each corner, gives:
+Feeding these fractions bit by bit into the model's decision functions (Rician ones, Rayleigh zeros, comparator offset of 15 mV on the worse side), with the rounded parameters that runs/model.txt prints for run F, gives the figures below. They come from a short calculation that is not kept, and its column for 0.5 differs a little from the model report because of the rounding.
 
 | Corner | BER at -74 dBm, fraction 0.5 | 11 us filter | 1.2 us filter | 0.9 us filter |
 |---|---|---|---|---|
@@ -38,7 +38,7 @@ Feeding these fractions bit by bit into the model's decision (Rician ones, Rayle
 | ss_hot | 5.8e-8 | 1.7e-7 | 7.1e-4 | 2.0e-3 |
 | ff_hot | 2.2e-10 | 1.1e-9 | 6.4e-5 | 2.5e-4 |
 
-The sensitivity for a BER of 1e-3 at ss_hot moves from -76.2 dBm to -74.1 dBm with the 1.2 us filter. A 0.9 us filter, tried first (975781b), gave more margin on the first fall but broke the 1e-3 at ss_hot, so the capacitor went up to 0.88 pF. The fractions are from a first-order filter at the plan's ratio, not from a transistor run.
+By the same calculation, the sensitivity for a BER of 1e-3 at ss_hot moves from -76.2 dBm with the 11 us filter to -74.1 dBm with the 1.2 us filter. A 0.9 us filter, tried first (975781b), gave more margin on the first fall but broke the 1e-3 at ss_hot, so the capacitor went up to 0.88 pF. The fractions are from a first-order filter at the plan's ratio, not from a transistor run.
 
 A linear filter cannot both reach the burst's level in one bit and hold still over a pattern. A threshold that tracks quickly only while `data` is high and holds while it is low would keep every bit near 0.5. It needs `data` inside the envelope block, which is a port change at the receiver's top level.
 
@@ -50,10 +50,11 @@ A linear filter cannot both reach the burst's level in one bit and hold still ov
 | `make decode8` | tt | 975781b (0.9 us) | 10110100, 0 errors | 0.33, 0.25, 0.29 | 14.9 min |
 | `make decode8 CORNER=ss_cold` | ss_cold | 975781b (0.9 us) | 10110100, 0 errors | 0.45, 0.32, 0.37 | 14.4 min |
 | `make decode8 CORNER=ss_hot` | ss_hot | e97e665 (0.9 us) | 10110100, 0 errors | 0.49, 0.35, 0.40 | 14.3 min |
-| `make decode8` | tt | 18300d4 (1.2 us) | TT_RESULT | TT_FALLS | TT_CPU |
-| `make decode8 CORNER=ss_cold` | ss_cold | 18300d4 (1.2 us) | SC_RESULT | SC_FALLS | SC_CPU |
+| `make decode8` | tt | 18300d4 (1.2 us) | 10110100, 0 errors | 0.36, 0.25, 0.29 | 14.8 min |
+| `make decode8 CORNER=ss_cold` | ss_cold | 18300d4 (1.2 us) | 10110100, 0 errors | 0.49, 0.33, 0.37 | 14.1 min |
+| `make decode8 CORNER=ss_hot` | ss_hot | 934128b (1.2 us) | 10110100, 0 errors | 0.53, 0.36, 0.39 | 13.2 min |
 
-The records are in runs/decode8.txt, and the edges were read from build/decode8/CORNER/spec/decode8/CORNER/decode.dat. RISES_TEXT
+The records are in runs/decode8.txt, and the edges were read from build/decode8/CORNER/spec/decode8/CORNER/decode.dat. With the 1.2 us filter, `data` rose 0.06 to 0.21 us after each burst of ones started at tt and 0.11 to 0.27 us at ss_cold, and stayed low before the burst. The first fall leaves 0.065 us to the start of bit 2's middle half at ss_cold and only 0.025 us at ss_hot, where the ss_hot record's commit reads dirty because runs/decode8.txt itself held uncommitted blocks when it started.
 
 The locked rows, each run with `signoff sim signoff/rx.toml BENCH --corner CORNER` on the extracted core:
 
@@ -64,11 +65,13 @@ The locked rows, each run with `signoff sim signoff/rx.toml BENCH --corner CORNE
 | decode, `--samples 0` | ss_hot | 975781b | 1011, 0 errors | 10.3 min |
 | decode, `--samples 3` | ss_cold | e97e665 | 1011, 0 errors in the plain run and in each of 3 samples | 45.4 min for the four |
 | threshold, 30 samples | ss_cold | 975781b | sigma 2.68 mV, trip 10.0 to 22.1 mV | 4.8 min |
-| threshold, 30 samples | ss_cold | 18300d4 | THR_RESULT | THR_CPU |
-| decode, `--samples 0` | tt | 18300d4 | DT_RESULT | DT_CPU |
-| decode, `--samples 0` | ss_cold | 18300d4 | DSC_RESULT | DSC_CPU |
+| threshold, 30 samples | ss_cold | 18300d4 | sigma 2.67 mV, trip 10.0 to 22.1 mV | 4.7 min |
+| decode, `--samples 0` | tt | 18300d4 | 1011, 0 errors | 10.4 min |
+| decode, `--samples 0` | ss_cold | 18300d4 | 1011, 0 errors | 10.1 min |
+| decode, `--samples 0` | ff_hot | 1b50ff4 | 1011, 0 errors | 11.2 min |
+| decode, `--samples 3` | ss_cold | 2a1dc3e | 1011, 0 errors in the plain run and in each of 3 samples | 42.7 min for the four |
 
-Before the change the threshold spread at ss_cold was 2.39 mV. Commits 975781b and e97e665 hold the same circuit (a 0.9 us filter).
+Before the change the threshold spread at ss_cold was 2.39 mV. Commits 975781b and e97e665 hold the same circuit (a 0.9 us filter), and so do 18300d4 and every later commit (a 1.2 us filter). The decode at ss_hot has not been run with the 1.2 us filter.
 
 ## How the fix was found
 
