@@ -4,8 +4,12 @@ fukuro-rx decode of a 1011 OOK burst
 
 * KLU solves this transient about 12% faster than the default solver
 .options klu
+* Steps of up to 20 ps with a charge tolerance of 1e-12 read the VGA amplitude of run 1
+* within 0.1 dB of a 2 ps step, and the same bits.
+.options chgtol=1e-12
 
-.param f_lo=2.438e9 f_rf=2.440e9 t_edge=20p t_lo={1/f_lo}
+* LO edges as a SKY130 inverter buffer makes them into the switch-gate couplings
+.param f_lo=2.438e9 f_rf=2.440e9 t_edge=60p t_lo={1/f_lo}
 * -70 dBm available, 200 uV EMF behind 50 ohm
 .param vs_peak=200u
 .param bit=1u t_first=0.2u t_ramp=20n
@@ -30,8 +34,12 @@ rsrc src rf_in 50
 
 * LO through 50 ohm, both phases high while stopped
 * The LO starts at 0 and the burst 0.2 us later, once the switch gate bias has settled.
-vlop lo_p_src 0 pulse({lo_on*vdd} 0 {0.5*t_lo} {t_edge} {t_edge} {0.5*t_lo-t_edge} {t_lo})
+* lo_p is the complement of lo_n, so that the two share one set of breakpoints. With two
+* pulse sources, the front-end bench stopped at an LO edge with a time step of 1e-24 s
+* under a 2 ps step cap. The parking pulse holds lo_p high until lo_n has fallen.
 vlon lo_n_src 0 pulse({lo_on*vdd} 0 0 {t_edge} {t_edge} {0.5*t_lo-t_edge} {t_lo})
+vlopark lo_park 0 pulse({lo_on*vdd} 0 0 {t_edge} {t_edge} 1 2)
+blop lo_p_src 0 v = {lo_on*vdd} - v(lo_n_src) + v(lo_park)
 rlop lo_p_src lo_p 50
 rlon lo_n_src lo_n 50
 
@@ -53,9 +61,6 @@ xbias_aux vdd vdd vdd ib_env_aux ib_cmp_aux vcm_aux vdd 0 bias
 .ic v(xrx.thr)={thr_start}
 
 .control
-* A relative tolerance of 1e-3 runs the LO transients in two thirds of the time that 1e-4
-* takes. It reads the VGA amplitude of run 1 about 0.7 dB high at tt, which starts the
-* threshold slightly high. Set it after every reset, which reads the netlist's options again.
 save v(xrx.vga_p) v(xrx.vga_n)
 
 * Measure the VGA output amplitude of this corner, by Fourier integrals over one IF period of a
@@ -63,8 +68,7 @@ save v(xrx.vga_p) v(xrx.vga_n)
 echo "decode: run 1 of 3, VGA output amplitude (0.7 us with the LO running)"
 alterparam steady=1
 reset
-option reltol=1e-3
-tran 10p 0.7u 0 10p
+tran 10p 0.7u 0 20p
 let vout = v(xrx.vga_p) - v(xrx.vga_n)
 let vsin = vout * sin(6.283185307 * 2e6 * time)
 let vcos = vout * cos(6.283185307 * 2e6 * time)
@@ -82,7 +86,6 @@ alterparam t_lo=1
 alterparam rf_on=0
 alterparam aux_peak=$&aux
 reset
-option reltol=1e-3
 save v(thr_aux)
 tran 10n 50u 0 10n
 let thr_level = v(thr_aux)[length(v(thr_aux))-1]
@@ -96,9 +99,8 @@ alterparam rf_on=1
 alterparam aux_peak=0
 alterparam thr_start=$&thr_level
 reset
-option reltol=1e-3
 save v(data)
-tran 10p 4.3u 0 10p
+tran 10p 4.3u 0 20p
 set wr_singlescale
 set wr_vecnames
 let data = v(data)

@@ -4,8 +4,11 @@ fukuro-rx decode of 10110100 with the threshold from rest
 
 * KLU solves this transient about 12% faster than the default solver
 .options klu
+* Steps of up to 20 ps with a charge tolerance of 1e-12, as in the decode bench
+.options chgtol=1e-12
 
-.param f_lo=2.438e9 f_rf=2.440e9 t_edge=20p
+* LO edges as a SKY130 inverter buffer makes them into the switch-gate couplings
+.param f_lo=2.438e9 f_rf=2.440e9 t_edge=60p
 * -70 dBm available, 200 uV EMF behind 50 ohm
 .param vs_peak=200u
 .param bit=1u t_first=0.2u
@@ -42,10 +45,8 @@ vg0 gain0 0 {vdd}
 * The threshold starts from its no-signal level, the operating point.
 .control
 echo "decode8: run 1 of 1, the burst (8.3 us with the LO running)"
-* usual accuracy, as in the decode bench
-option reltol=1e-3
 save v(data)
-tran 10p 8.3u 0 10p
+tran 10p 8.3u 0 20p
 set wr_singlescale
 set wr_vecnames
 let data = v(data)

@@ -3,7 +3,11 @@ fukuro-rx noise figure estimate
 * The blocks are placed one by one so that ammeters can sit between the core and the TIA.
 .include ../circuit/fukuro_rx.sp
 
-.param f_rf=2.44e9 f_if=2e6 f_lo=2.438e9 t_edge=20p
+* Steps of up to 20 ps with a charge tolerance of 1e-12, as in the front-end bench
+.options chgtol=1e-12
+
+* LO edges as a SKY130 inverter buffer makes them into the switch-gate couplings
+.param f_rf=2.44e9 f_if=2e6 f_lo=2.438e9 t_edge=60p
 * running mixer's IF impedance, placed across the TIA inputs once measured
 .param g_mix=0 c_mix=0
 .csparam rs=50
@@ -54,15 +58,11 @@ xcore_run rf_run ifr_p ifr_n lor_p lor_n ib_run vdd 0 core
 xl1_run rf_in_run rf_run coil_q12 l=7.6n
 rsrc_run rf_in_run 0 50
 xbias_run ib_run vdd vdd vdd vdd vcm_run vdd 0 bias
-* LO of 20 ps edges as behavioural trapezoids, which set no breakpoints
-* With pulse sources, this transient stopped at an LO edge with a time step of 1e-23 s
-* at ss_hot and ff_hot, whichever way the two phases were built. lo_p is the
-* complement of lo_n, held high by the parking ramp until lo_n has fallen.
-.param cycle_edge={t_edge*f_lo}
-blon lor_n_src 0 v = {vdd} * ((time*{f_lo} - floor(time*{f_lo})) < 0.5
-+ ? max(0, 1 - (time*{f_lo} - floor(time*{f_lo})) / {cycle_edge})
-+ : min(1, ((time*{f_lo} - floor(time*{f_lo})) - 0.5) / {cycle_edge}))
-blorpark lor_park 0 v = {vdd} * max(0, 1 - time / {t_edge})
+* lo_p is the complement of lo_n, so that the two share one set of breakpoints. The parking
+* pulse holds lo_p high until lo_n has fallen. A behavioural trapezoid, which sets no
+* breakpoints, read the running mixer's susceptance 30 times too large with a 40 ps step cap.
+vlon_run lor_n_src 0 pulse({vdd} 0 0 {t_edge} {t_edge} {0.5/f_lo-t_edge} {1/f_lo})
+vlopark_run lor_park 0 pulse({vdd} 0 0 {t_edge} {t_edge} 1 2)
 blop lor_p_src 0 v = {vdd} - v(lor_n_src) + v(lor_park)
 rlop_run lor_p_src lor_p 50
 rlon_run lor_n_src lor_n 50
@@ -79,7 +79,7 @@ rmark mark 0 1k
 * Measure the running mixer's IF impedance over 0.2 to 0.7 us, a whole number of IF, LO and
 * image periods after the LO start has settled
 save ifr_p ifr_n vmeter_p#branch vmeter_n#branch vsense_p#branch
-tran 10p 0.7u 0 10p
+tran 10p 0.7u 0 20p
 let vd = v(ifr_p) - v(ifr_n)
 let id = (i(vmeter_p) - i(vmeter_n)) / 2
 

@@ -4,8 +4,12 @@ fukuro-rx input match with the LO running
 
 * KLU solves this transient about 12% faster than the default solver
 .options klu
+* Steps of up to 10 ps with a charge tolerance of 1e-12 read S11 within 0.2 dB of a 2 ps step.
+* A 20 ps cap read it 0.6 dB high.
+.options chgtol=1e-12
 
-.param f_lo=2.438e9 t_edge=20p
+* LO edges as a SKY130 inverter buffer makes them into the switch-gate couplings
+.param f_lo=2.438e9 t_edge=60p
 * -50 dBm a tone, 2 mV EMF
 .param a_tone=2m
 * Offsets from the LO in MHz. None is another's image, and all lie on a 2 MHz grid, so a
@@ -33,8 +37,12 @@ rsrc s9 pin 50
 vpin pin rf_in 0
 
 * LO through 50 ohm, both phases high while stopped
-vlop lo_p_src 0 pulse({vdd} 0 {0.5/f_lo} {t_edge} {t_edge} {0.5/f_lo-t_edge} {1/f_lo})
+* lo_p is the complement of lo_n, so that the two share one set of breakpoints. With two
+* pulse sources, the front-end bench stopped at an LO edge with a time step of 1e-24 s
+* under a 2 ps step cap. The parking pulse holds lo_p high until lo_n has fallen.
 vlon lo_n_src 0 pulse({vdd} 0 0 {t_edge} {t_edge} {0.5/f_lo-t_edge} {1/f_lo})
+vlopark lo_park 0 pulse({vdd} 0 0 {t_edge} {t_edge} 1 2)
+blop lo_p_src 0 v = {vdd} - v(lo_n_src) + v(lo_park)
 rlop lo_p_src lo_p 50
 rlon lo_n_src lo_n 50
 

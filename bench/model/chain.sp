@@ -4,8 +4,11 @@ fukuro-rx model bench: front-end transient with the running mixer
 
 * KLU solves this transient about 12% faster than the default solver
 .options klu
+* Steps of up to 20 ps with a charge tolerance of 1e-12, as in the front-end bench
+.options chgtol=1e-12
 
-.param f_lo=2.438e9 f_rf=2.440e9 f_if=2e6 t_edge=20p
+* LO edges as a SKY130 inverter buffer makes them into the switch-gate couplings
+.param f_lo=2.438e9 f_rf=2.440e9 f_if=2e6 t_edge=60p
 * -80 dBm available, 63.2 uV EMF behind 50 ohm
 .param vs_peak=63.2u
 * IF current injected between the core and the TIA at twice the IF
@@ -42,8 +45,12 @@ vrf src 0 dc 0 sin(0 {vs_peak} {f_rf})
 rsrc src rf_in 50
 
 * LO through 50 ohm, both phases high while stopped
-vlop lo_p_src 0 pulse({vdd} 0 {0.5/f_lo} {t_edge} {t_edge} {0.5/f_lo-t_edge} {1/f_lo})
+* lo_p is the complement of lo_n, so that the two share one set of breakpoints. With two
+* pulse sources, the front-end bench stopped at an LO edge with a time step of 1e-24 s
+* under a 2 ps step cap. The parking pulse holds lo_p high until lo_n has fallen.
 vlon lo_n_src 0 pulse({vdd} 0 0 {t_edge} {t_edge} {0.5/f_lo-t_edge} {1/f_lo})
+vlopark lo_park 0 pulse({vdd} 0 0 {t_edge} {t_edge} 1 2)
+blop lo_p_src 0 v = {vdd} - v(lo_n_src) + v(lo_park)
 rlop lo_p_src lo_p 50
 rlon lo_n_src lo_n 50
 
@@ -54,7 +61,7 @@ iinject if_n if_p dc 0 sin(0 {i_inject} {2*f_if})
 
 .control
 save v(vga_p) v(vga_n) v(if_p) v(if_n) vcore_p#branch vcore_n#branch
-tran 10p 0.9u 0 10p
+tran 10p 0.9u 0 20p
 let vout = v(vga_p) - v(vga_n)
 let vif = v(if_p) - v(if_n)
 let icore = (i(vcore_p) - i(vcore_n)) / 2
