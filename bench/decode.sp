@@ -37,11 +37,8 @@ rsrc src rf_in 50
 * lo_p is the complement of lo_n, so that the two share one set of breakpoints. With two
 * pulse sources, the front-end bench stopped at an LO edge with a time step of 1e-24 s
 * under a 2 ps step cap. The parking pulse holds lo_p high until lo_n has fallen.
-* The LO starts a quarter period late, which keeps its breakpoints off the 1 us grid of the
-* replica's pattern sources. Where they met, at 4.0 us, the burst stopped with a time step of
-* 2.5e-24 s under a 2 ps step cap.
-vlon lo_n_src 0 pulse({lo_on*vdd} 0 {0.25*t_lo} {t_edge} {t_edge} {0.5*t_lo-t_edge} {t_lo})
-vlopark lo_park 0 pulse({lo_on*vdd} 0 {0.25*t_lo} {t_edge} {t_edge} 1 2)
+vlon lo_n_src 0 pulse({lo_on*vdd} 0 0 {t_edge} {t_edge} {0.5*t_lo-t_edge} {t_lo})
+vlopark lo_park 0 pulse({lo_on*vdd} 0 0 {t_edge} {t_edge} 1 2)
 blop lo_p_src 0 v = {lo_on*vdd} - v(lo_n_src) + v(lo_park)
 rlop lo_p_src lo_p 50
 rlon lo_n_src lo_n 50
