@@ -8,6 +8,8 @@ fukuro-rx decode of a 1011 OOK burst
 .param f_lo=2.438e9 f_rf=2.440e9 t_edge=20p t_lo={1/f_lo}
 * -70 dBm available, 200 uV EMF behind 50 ohm
 .param vs_peak=200u
+* gain pins, 1 for high, maximum gain
+.param gain1_high=1 gain0_high=1
 .param bit=1u t_first=0.2u t_ramp=20n
 * switches between the three runs
 .param lo_on=1 rf_on=1 steady=0 aux_peak=0 thr_start=0.5
@@ -35,8 +37,8 @@ vlon lo_n_src 0 pulse({lo_on*vdd} 0 0 {t_edge} {t_edge} {0.5*t_lo-t_edge} {t_lo}
 rlop lo_p_src lo_p 50
 rlon lo_n_src lo_n 50
 
-vg1 gain1 0 {vdd}
-vg0 gain0 0 {vdd}
+vg1 gain1 0 {gain1_high*vdd}
+vg0 gain0 0 {gain0_high*vdd}
 
 * Replica demodulator for the threshold's settling run, fed with repeated 1011 at IF, at the VGA
 * output amplitude that this corner's chain reaches, through the VGA's output impedance.

@@ -3,9 +3,11 @@
 .subckt vga_network inp inn sump sumn outp outn gain1 gain0 vdd vss
 
 * input coupling
-* 50 pF, 170 kHz corner with the 19 kohm input leg at maximum gain
-xcouplep inp coupledp sky130_fd_pr__cap_mim_m3_1 w=158 l=158
-xcouplen inn coupledn sky130_fd_pr__cap_mim_m3_1 w=158 l=158
+* 200 pF, 42 kHz corner with the 19 kohm input leg at maximum gain. A strong burst leaves a
+* charge on it that decays into the following bit, and four times the capacitance the band
+* edge needs keeps that charge small enough for the detector.
+xcouplep inp coupledp sky130_fd_pr__cap_mim_m3_1 w=316 l=316
+xcouplen inn coupledn sky130_fd_pr__cap_mim_m3_1 w=316 l=316
 
 * tap strings, 220 kohm a side
 * The gain is the string resistance from the selected tap to the output over that from the input to the tap. Steps are 20, 14, 8 and 2 dB.
@@ -23,6 +25,14 @@ xfeedbackn tap00n outn vss sky130_fd_pr__res_high_po w=0.5 l=186.7
 * second IF pole with the op-amp bandwidth, band edge near 5 MHz at maximum gain
 xfilterp outp sumn sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 xfiltern outn sump sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+
+* output clamp
+* In overload these diodes hold the differential output near one lvt threshold and open the loop.
+* The input coupling then charges through the whole tap string, not the input leg alone, and
+* holds a smaller offset after the burst.
+* 16/0.35 takes the op-amp's 100 uA output current
+xclampp outn outn outp outp sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xclampn outp outp outn outn sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * tap switches
 * The switches sit at the summing node and carry no DC current, so their resistance does not set the gain.
