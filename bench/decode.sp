@@ -8,7 +8,7 @@ fukuro-rx decode of a 1011 OOK burst
 .param f_lo=2.438e9 f_rf=2.440e9 t_edge=20p t_lo={1/f_lo}
 * -70 dBm available, 200 uV EMF behind 50 ohm
 .param vs_peak=200u
-* gain pins, 1 for high, maximum gain
+* gain pins as logic levels, both high for maximum gain
 .param gain1_high=1 gain0_high=1
 .param bit=1u t_first=0.2u t_ramp=20n
 * switches between the three runs

@@ -1,0 +1,43 @@
+# Slow recovery after a strong burst
+
+At maximum gain a -30 dBm burst of 1011 was read as 1111 at tt. `data` rose 0.20 us after the burst started and fell 0.93 us after the first one ended, so bit 2 was high over its whole middle half (1.75 to 2.25 us). At -20 dBm it fell 1.01 us after the first one.
+
+## Cause
+
+The stage that holds the chain after the burst is the VGA's input coupling. Node by node at -30 dBm (and -20 dBm), tt:
+
+| Node after the first one ends (1.2 us) | Seen |
+| --- | --- |
+| TIA outputs | at the rails (about 20 mV and 1.5 V) until 1.22 us, back by 1.30 us, then a differential offset of -6 mV |
+| VGA outputs | at the rails until 1.35 us |
+| VGA input coupling, across the pair | 10 mV (12 mV), decaying with the 0.95 us of 50 pF and the 19 kohm input leg |
+| VGA output | -89 mV (-106 mV) at 1.6 us, still -60 mV (-71 mV) at 2.0 us |
+| envelope preamplifier outputs | -0.31 V (-0.36 V) differential at 1.6 us |
+| follower gates | the same offset, passed by the 1.7 us gate coupling |
+
+The full-wave detector reads a differential offset at the follower gates as signal, so `env` stayed above the threshold until 2.13 us (2.21 us). The envelope low-pass and the threshold were not the slow part.
+
+The coupling takes its charge in two ways. With the op-amp at its rails, which lie 0.88 V above and 0.65 V below V_CM, the feedback string carries a net current through the capacitors every cycle. And a burst that ends at a zero crossing of the IF leaves a first-order high-pass holding about A/(w tau) of the amplitude A at its input, about 8% here. The 20 dB of gain after the coupling and the preamplifier's gain of 4 then turn a few millivolts into a detector input comparable with the signal, whose level the preamplifier has already limited.
+
+## Fix
+
+- Clamp diodes across each TIA feedback path (lvt pfets, body at source) hold each TIA output within one threshold of the opposite input, so the swing into the VGA coupling stays near 0.9 V peak differential at -20 dBm instead of 1.7 V.
+- A back-to-back diode pair across the VGA outputs opens the VGA loop in overload, symmetrically about V_CM. The coupling then charges through the whole string (210 kohm) and not the input leg alone.
+- The VGA input coupling is 200 pF instead of 50 pF, which cuts what the burst leaves on it by four. The high-pass corner at maximum gain moves from 170 kHz to 42 kHz.
+
+Moving the follower-gate coupling to 0.3 us did not help, because the detector then passes the pulse of the VGA's own recovery. A clamp across the TIA outputs helped at tt, but at ss_cold the VGA then sat at its clamp for 0.4 us after the burst. A clamp from each VGA output to its summing node kept the loop closed, and the coupling took more charge, not less.
+
+## Result
+
+With the fix, bit 2 falls in time at tt up to -20 dBm. At ss_cold the VGA output settles before 1.6 us, but the recovery of the TIA and VGA from overload (0.30 us) and the envelope's own fall (0.26 us) leave the fall near 1.75 us, so ss_cold at -20 dBm is marginal.
+
+| Copy of the decode deck, burst run, maximum gain | Fall after the first one |
+| --- | --- |
+| before, tt, -30 dBm | 2.131 us |
+| before, tt, -20 dBm | 2.211 us |
+| after, tt, -20 dBm | 1.605 us |
+| after, ss_cold, -30 dBm | 1.734 us |
+| after, ss_cold, -20 dBm | 1.764 us |
+| 100 pF coupling instead of 200 pF, ss_cold, -20 dBm | 1.853 us |
+
+These figures come from design-aid copies of the decode deck built by `signoff sim` (extracted core), with the circuits of 24b4bd4 before the fix and of 30bda4b after it, with the burst run alone, a 40 ps step cap and `option chgtol=1e-12`, the threshold started from a replica settling run at 0.7 V (2.0 V before the fix), and every stage's nodes saved. The recorded decodes at each input are in the range record (`make range`).
