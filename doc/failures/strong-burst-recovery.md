@@ -40,4 +40,6 @@ With the fix, bit 2 falls in time at tt up to -20 dBm. At ss_cold the VGA output
 | after, ss_cold, -20 dBm | 1.764 us |
 | 100 pF coupling instead of 200 pF, ss_cold, -20 dBm | 1.853 us |
 
+`make range` on ca917d9 (runs/range.txt, the branch's decode deck) decodes 1011 at maximum gain at tt at -60, -40 and -20 dBm, with the first fall at 1.561, 1.619 and 1.603 us, and at the lowest gain step at tt at -50 and -20 dBm. At ss_cold and -20 dBm it falls at 1.768 us, so bit 2 changes level inside its middle half and the run counts one error. This stays open. The same deck at -70 dBm and ss_cold falls at 1.713 us, so at ss_cold the envelope's fall uses most of the time before bit 2's middle half even without overload. A faster envelope fall at ss_cold, or a TIA that stays off its rails when the core's IF common mode drops 0.18 V during a -20 dBm burst, would close it.
+
 These figures come from design-aid copies of the decode deck built by `signoff sim` (extracted core), with the circuits of 24b4bd4 before the fix and of 30bda4b after it, with the burst run alone, a 40 ps step cap and `option chgtol=1e-12`, the threshold started from a replica settling run at 0.7 V (2.0 V before the fix), and every stage's nodes saved. The recorded decodes at each input are in the range record (`make range`).
