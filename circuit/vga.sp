@@ -26,14 +26,6 @@ xfeedbackn tap00n outn vss sky130_fd_pr__res_high_po w=0.5 l=186.7
 xfilterp outp sumn sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 xfiltern outn sump sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 
-* output clamp
-* In overload these diodes hold the differential output near one lvt threshold and open the loop.
-* The input coupling then charges through the whole tap string, not the input leg alone, and
-* holds a smaller offset after the burst.
-* 16/0.35 takes the op-amp's 100 uA output current
-xclampp outn outn outp outp sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xclampn outp outp outn outn sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-
 * tap switches
 * The switches sit at the summing node and carry no DC current, so their resistance does not set the gain.
 xswitch11p tap11p select11 sumn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
