@@ -21,25 +21,24 @@ The coupling takes its charge in two ways. With the op-amp at its rails, which l
 
 ## Fix
 
-- Clamp diodes across each TIA feedback path (lvt pfets, body at source) hold each TIA output within one threshold of the opposite input, so the swing into the VGA coupling stays near 0.9 V peak differential at -20 dBm instead of 1.7 V.
-- A back-to-back diode pair across the VGA outputs opens the VGA loop in overload, symmetrically about V_CM. The coupling then charges through the whole string (210 kohm) and not the input leg alone.
-- The VGA input coupling is 200 pF instead of 50 pF, which cuts what the burst leaves on it by four. The high-pass corner at maximum gain moves from 170 kHz to 42 kHz.
+The VGA input coupling is 200 pF instead of 50 pF. Both kinds of charge fall with the capacitance, so the offset that a burst leaves at the VGA output is about 10 mV at 1.6 us instead of about 90 mV. The high-pass corner at maximum gain moves from 170 kHz to 42 kHz.
 
-Moving the follower-gate coupling to 0.3 us did not help, because the detector then passes the pulse of the VGA's own recovery. A clamp across the TIA outputs helped at tt, but at ss_cold the VGA then sat at its clamp for 0.4 us after the burst. A clamp from each VGA output to its summing node kept the loop closed, and the coupling took more charge, not less.
+Three other changes were tried and dropped:
+
+- Clamp diodes across each TIA feedback path and a back-to-back pair across the VGA outputs (lvt pfets, body at source) bounded the TIA swing and opened the VGA loop symmetrically in overload. With the 200 pF coupling they gained nothing at ss_cold (1.764 us against 1.757 us). At tt, ss_hot and ff_hot they conducted at the levels of the model bench's two-tone runs, whose third-order slopes then read 3.69, 3.38 and 2.4, so the model bench failed.
+- A follower-gate coupling of 0.3 us instead of 1.7 us passed the pulse of the VGA's own recovery to the detector and did not move the fall.
+- A clamp from each VGA output to its summing node kept the loop closed, and the coupling took more charge, not less.
 
 ## Result
-
-With the fix, bit 2 falls in time at tt up to -20 dBm. At ss_cold the VGA output settles before 1.6 us, but the recovery of the TIA and VGA from overload (0.30 us) and the envelope's own fall (0.26 us) leave the fall near 1.75 us, so ss_cold at -20 dBm is marginal.
 
 | Copy of the decode deck, burst run, maximum gain | Fall after the first one |
 | --- | --- |
 | before, tt, -30 dBm | 2.131 us |
 | before, tt, -20 dBm | 2.211 us |
-| after, tt, -20 dBm | 1.605 us |
-| after, ss_cold, -30 dBm | 1.734 us |
-| after, ss_cold, -20 dBm | 1.764 us |
-| 100 pF coupling instead of 200 pF, ss_cold, -20 dBm | 1.853 us |
+| after, tt, -30 dBm | 1.628 us |
+| after, tt, -20 dBm | 1.623 us |
+| after, ss_cold, -20 dBm | 1.757 us |
 
-`make range` on ca917d9 (runs/range.txt, the branch's decode deck) decodes 1011 at maximum gain at tt at -60, -40 and -20 dBm, with the first fall at 1.561, 1.619 and 1.603 us, and at the lowest gain step at tt at -50 and -20 dBm. At ss_cold and -20 dBm it falls at 1.768 us, so bit 2 changes level inside its middle half and the run counts one error. This stays open. The same deck at -70 dBm and ss_cold falls at 1.713 us, so at ss_cold the envelope's fall uses most of the time before bit 2's middle half even without overload. A faster envelope fall at ss_cold, or a TIA that stays off its rails when the core's IF common mode drops 0.18 V during a -20 dBm burst, would close it.
+At ss_cold and -20 dBm the fall still lands just inside bit 2's middle half. There the TIA and the VGA leave their rails 0.30 us after the burst and the envelope's own fall takes another 0.26 us. The decode deck at -70 dBm and ss_cold, with no overload, already falls at 1.707 us (`signoff sim signoff/rx.toml decode --corner ss_cold --samples 0` on fa5a9e9), so the envelope's fall at ss_cold uses most of the time before bit 2's middle half. A faster envelope fall at ss_cold, or a TIA that stays off its rails when the core's IF common mode drops about 0.18 V during a -20 dBm burst, would close it.
 
-These figures come from design-aid copies of the decode deck built by `signoff sim` (extracted core), with the circuits of 24b4bd4 before the fix and of 30bda4b after it, with the burst run alone, a 40 ps step cap and `option chgtol=1e-12`, the threshold started from a replica settling run at 0.7 V (2.0 V before the fix), and every stage's nodes saved. The recorded decodes at each input are in the range record (`make range`).
+These figures come from design-aid copies of the decode deck built by `signoff sim` (extracted core), with the circuits of 24b4bd4 before the fix and of fa5a9e9 after it, with the burst run alone, a 40 ps step cap and `option chgtol=1e-12`, the threshold started from a replica settling run, and every stage's nodes saved. The recorded decodes at each input are in the range record (`make range`).
