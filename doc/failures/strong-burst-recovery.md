@@ -39,6 +39,6 @@ Three other changes were tried and dropped:
 | after, tt, -20 dBm | 1.623 us |
 | after, ss_cold, -20 dBm | 1.757 us |
 
-At ss_cold and -20 dBm the fall still lands just inside bit 2's middle half. There the TIA and the VGA leave their rails 0.30 us after the burst and the envelope's own fall takes another 0.26 us. The decode deck at -70 dBm and ss_cold, with no overload, already falls at 1.707 us (`signoff sim signoff/rx.toml decode --corner ss_cold --samples 0` on fa5a9e9), so the envelope's fall at ss_cold uses most of the time before bit 2's middle half. A faster envelope fall at ss_cold, or a TIA that stays off its rails when the core's IF common mode drops about 0.18 V during a -20 dBm burst, would close it.
+`make range` on 066c7d4 (runs/range.txt, the branch's decode deck) decodes 1011 at maximum gain at tt at -60, -40 and -20 dBm, with the first fall at 1.551, 1.610 and 1.622 us, and at the lowest gain step at tt at -50 and -20 dBm (1.468 and 1.510 us). At ss_cold and -20 dBm the fall comes at 1.753 us, 3 ns inside bit 2's middle half, and the run counts one error. This stays open. There the TIA and the VGA leave their rails 0.30 us after the burst and the envelope's own fall takes another 0.26 us. The decode deck at -70 dBm and ss_cold, with no overload, already falls at 1.707 us (`signoff sim signoff/rx.toml decode --corner ss_cold --samples 0` on fa5a9e9), so the envelope's fall at ss_cold uses most of the time before bit 2's middle half. A faster envelope fall at ss_cold, or a TIA that stays off its rails when the core's IF common mode drops about 0.18 V during a -20 dBm burst, would close it.
 
 These figures come from design-aid copies of the decode deck built by `signoff sim` (extracted core), with the circuits of 24b4bd4 before the fix and of fa5a9e9 after it, with the burst run alone, a 40 ps step cap and `option chgtol=1e-12`, the threshold started from a replica settling run, and every stage's nodes saved. The recorded decodes at each input are in the range record (`make range`).
