@@ -12,6 +12,8 @@ fukuro-rx decode of a 1011 OOK burst
 .param f_lo=2.438e9 f_rf=2.440e9 t_edge=60p t_lo={1/f_lo}
 * -70 dBm available, 200 uV EMF behind 50 ohm
 .param vs_peak=200u
+* gain pins as logic levels, both high for maximum gain
+.param gain1_high=1 gain0_high=1
 .param bit=1u t_first=0.2u t_ramp=20n
 * switches between the three runs
 .param lo_on=1 rf_on=1 steady=0 aux_peak=0 thr_start=0.5
@@ -43,8 +45,8 @@ blop lo_p_src 0 v = {lo_on*vdd} - v(lo_n_src) + v(lo_park)
 rlop lo_p_src lo_p 50
 rlon lo_n_src lo_n 50
 
-vg1 gain1 0 {vdd}
-vg0 gain0 0 {vdd}
+vg1 gain1 0 {gain1_high*vdd}
+vg0 gain0 0 {gain0_high*vdd}
 
 * Replica demodulator for the threshold's settling run, fed with repeated 1011 at IF, at the VGA
 * output amplitude that this corner's chain reaches, through the VGA's output impedance.
