@@ -44,9 +44,10 @@ decode8: extracted
 	status=$$?; cat build/decode8/$(CORNER).txt >> $(RUNS)/decode8.txt; exit $$status
 
 # Source EMF peaks for the range runs, 200u being -70 dBm: -60, -40 and -20 dBm at maximum gain,
-# and -50 and -20 dBm at the lowest gain step
+# -30 and -20 dBm at maximum gain at ss_cold, and -50 and -20 dBm at the lowest gain step
 RANGE_MAX := 632u,6.32m,63.2m
 RANGE_LOW := 2m,63.2m
+RANGE_SS_COLD := 20m,63.2m
 
 # A failed decode is recorded and the next runs still go, so the signoff lines carry a leading dash.
 range: extracted
@@ -55,10 +56,10 @@ range: extracted
 	@echo "## maximum gain at tt: -60, -40 and -20 dBm" >> $(RUNS)/range.txt
 	-python3 scripts/follow.py --out build/range/max_tt signoff sim $(CONFIG) decode --corner tt --samples 0 --at vs_peak=$(RANGE_MAX) -j 3 2>&1 | tee -a $(RUNS)/range.txt
 	@echo "== maximum gain at ss_cold beside the lowest gain step at tt"
-	-python3 scripts/follow.py --out build/range/max_ss_cold signoff sim $(CONFIG) decode --corner ss_cold --samples 0 --at vs_peak=63.2m 2>&1 | tee build/range/max_ss_cold.log & \
+	-python3 scripts/follow.py --out build/range/max_ss_cold signoff sim $(CONFIG) decode --corner ss_cold --samples 0 --at vs_peak=$(RANGE_SS_COLD) -j 2 2>&1 | tee build/range/max_ss_cold.log & \
 	python3 scripts/follow.py --out build/range/low_tt signoff sim $(CONFIG) decode --corner tt --samples 0 --at vs_peak=$(RANGE_LOW) --at gain1_high=0 --at gain0_high=0 -j 2 2>&1 | tee build/range/low_tt.log; \
 	wait
-	@echo "## maximum gain at ss_cold: -20 dBm" >> $(RUNS)/range.txt
+	@echo "## maximum gain at ss_cold: -30 and -20 dBm" >> $(RUNS)/range.txt
 	cat build/range/max_ss_cold.log >> $(RUNS)/range.txt
 	@echo "## lowest gain step (gain1 and gain0 low) at tt: -50 and -20 dBm" >> $(RUNS)/range.txt
 	cat build/range/low_tt.log >> $(RUNS)/range.txt
