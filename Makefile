@@ -12,6 +12,8 @@ CORNER ?= tt
 JOBS ?= 6
 RUNS := runs
 comma := ,
+# Commit that a record names, dirty only if a source differs from it, since records are written under runs/
+REVISION = $(shell git describe --always)$(shell git diff --quiet HEAD -- . ':(exclude)runs' || echo -dirty)
 space := $(empty) $(empty)
 
 .PHONY: test smoke typical corners mc mismatch decode8 range model crossings detector signoff gds extracted layout datasheet plots record
@@ -27,19 +29,19 @@ typical: extracted
 
 corners: extracted
 	@mkdir -p $(RUNS)
-	@echo "# make corners on commit $$(git describe --always --dirty), $$(date -u +%F): decode of 1011 at -70 dBm at $(CORNERS), extracted core" > $(RUNS)/corners.txt
+	@echo "# make corners on commit $(REVISION), $$(date -u +%F): decode of 1011 at -70 dBm at $(CORNERS), extracted core" > $(RUNS)/corners.txt
 	python3 scripts/follow.py --out build/corners signoff sim $(CONFIG) decode --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 -j 4 2>&1 | tee -a $(RUNS)/corners.txt
 
 mc: extracted
 	@mkdir -p $(RUNS)
-	@echo "# make mc VDD=$(VDD) SEED=$(SEED) SAMPLES=$(SAMPLES) CORNER=$(CORNER) on commit $$(git describe --always --dirty), $$(date -u +%F): decode of 1011 at -70 dBm, the plain run and $(SAMPLES) mismatch samples, extracted core" > $(RUNS)/mc.txt
+	@echo "# make mc VDD=$(VDD) SEED=$(SEED) SAMPLES=$(SAMPLES) CORNER=$(CORNER) on commit $(REVISION), $$(date -u +%F): decode of 1011 at -70 dBm, the plain run and $(SAMPLES) mismatch samples, extracted core" > $(RUNS)/mc.txt
 	python3 scripts/follow.py --out build/mc signoff sim $(CONFIG) decode --corner $(CORNER) --at vdd=$(VDD) --samples $(SAMPLES) --seed $(SEED) 2>&1 | tee -a $(RUNS)/mc.txt
 
 # Collect each corner's block apart and append it whole, pass or fail, so that
 # corners run side by side keep their blocks apart.
 decode8: extracted
 	@mkdir -p $(RUNS) build/decode8
-	@echo "# make decode8 CORNER=$(CORNER) on commit $$(git describe --always --dirty), $$(date -u '+%Y-%m-%d %H:%M UTC'): 10110100 with the threshold from rest" > build/decode8/$(CORNER).txt
+	@echo "# make decode8 CORNER=$(CORNER) on commit $(REVISION), $$(date -u '+%Y-%m-%d %H:%M UTC'): 10110100 with the threshold from rest" > build/decode8/$(CORNER).txt
 	python3 scripts/follow.py --out build/decode8/$(CORNER) signoff sim $(CONFIG) decode8 --corner $(CORNER) 2>&1 | tee -a build/decode8/$(CORNER).txt; \
 	status=$$?; cat build/decode8/$(CORNER).txt >> $(RUNS)/decode8.txt; exit $$status
 
@@ -52,7 +54,7 @@ RANGE_SS_COLD := 20m,63.2m
 # A failed decode is recorded and the next runs still go, so the signoff lines carry a leading dash.
 range: extracted
 	@mkdir -p $(RUNS) build/range
-	@echo "# make range on commit $$(git describe --always --dirty), $$(date -u '+%Y-%m-%d %H:%M UTC'): decode of 1011, extracted core, vs_peak is the source EMF peak; made by make range" > $(RUNS)/range.txt
+	@echo "# make range on commit $(REVISION), $$(date -u '+%Y-%m-%d %H:%M UTC'): decode of 1011, extracted core, vs_peak is the source EMF peak; made by make range" > $(RUNS)/range.txt
 	@echo "## maximum gain at tt: -60, -40 and -20 dBm" >> $(RUNS)/range.txt
 	-python3 scripts/follow.py --out build/range/max_tt signoff sim $(CONFIG) decode --corner tt --samples 0 --at vs_peak=$(RANGE_MAX) -j 3 2>&1 | tee -a $(RUNS)/range.txt
 	@echo "== maximum gain at ss_cold beside the lowest gain step at tt"
@@ -74,7 +76,7 @@ mismatch: extracted
 
 model: extracted
 	@mkdir -p $(RUNS)
-	@echo "# make model on commit $$(git describe --always --dirty): the model bench at $(CORNERS), extracted core, then BER and sensitivity yield" > $(RUNS)/model.txt
+	@echo "# make model on commit $(REVISION): the model bench at $(CORNERS), extracted core, then BER and sensitivity yield" > $(RUNS)/model.txt
 	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) -j 4 --out build/model 2>&1 | tee -a $(RUNS)/model.txt
 	python3 -m fukuro.model_report build/model $(RUNS)/model_ber.csv 2>&1 | tee -a $(RUNS)/model.txt
 
