@@ -3,11 +3,9 @@
 .subckt vga_network inp inn sump sumn outp outn gain1 gain0 vdd vss
 
 * input coupling
-* 200 pF, 42 kHz corner with the 19 kohm input leg at maximum gain. A strong burst leaves a
-* charge on it that decays into the following bit, and four times the capacitance the band
-* edge needs keeps that charge small enough for the detector.
-xcouplep inp coupledp sky130_fd_pr__cap_mim_m3_1 w=316 l=316
-xcouplen inn coupledn sky130_fd_pr__cap_mim_m3_1 w=316 l=316
+* 50 pF, 170 kHz corner with the 19 kohm input leg at maximum gain
+xcouplep inp coupledp sky130_fd_pr__cap_mim_m3_1 w=158 l=158
+xcouplen inn coupledn sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 
 * tap strings, 220 kohm a side
 * The gain is the string resistance from the selected tap to the output over that from the input to the tap. Steps are 20, 14, 8 and 2 dB.
