@@ -249,6 +249,46 @@ def read_record(path, maker, patterns, say=report):
     return header, quoted
 
 
+RANGE_LINE = re.compile(r"^decode (?P<corner>\S+)(?P<params>(?: \S+=\S+)*): .*\bbit_errors=(?P<errors>\d+)\s*$")
+SI = {"u": 1e-6, "m": 1e-3, "": 1.0}
+# Source EMF peak of -70 dBm available from 50 ohm
+REFERENCE_EMF = 200e-6
+GAIN_STEPS = {("1", "1"): "maximum (11)", ("0", "0"): "lowest (00)"}
+
+
+def emf_dbm(text, where):
+    found = re.fullmatch(r"([0-9.]+(?:e-?\d+)?)([um]?)", text)
+    if not found:
+        raise RecordError(f"{where}: vs_peak '{text}' is not a number")
+    emf = float(found.group(1)) * SI[found.group(2)]
+    if not emf > 0:
+        raise RecordError(f"{where}: vs_peak '{text}' is not positive")
+    return -70 + 20 * math.log10(emf / REFERENCE_EMF)
+
+
+def read_range(path, say=report):
+    """Decodes of make range: (gain step, corner, input dBm, bit errors) for each run."""
+    lines = read_text(path, "make range").splitlines()
+    header = [line.lstrip("#").strip() for line in lines if line.startswith("# ")]
+    runs = []
+    for number, line in enumerate(lines, start=1):
+        found = RANGE_LINE.match(line.strip())
+        if not found:
+            continue
+        where = f"{show(path)} line {number}"
+        params = dict(item.split("=", 1) for item in found.group("params").split())
+        if "vs_peak" not in params:
+            raise RecordError(f"{where}: a decode without vs_peak")
+        pins = (params.get("gain1_high", "1").split(".")[0], params.get("gain0_high", "1").split(".")[0])
+        if pins not in GAIN_STEPS:
+            raise RecordError(f"{where}: gain pins {pins} are not a step of the range runs")
+        runs.append((GAIN_STEPS[pins], found.group("corner"), emf_dbm(params["vs_peak"], where), int(found.group("errors"))))
+    if not runs:
+        raise RecordError(f"{show(path)} holds no decode line")
+    say(f"datasheet: read {show(path)} ({len(runs)} decodes)")
+    return header, sorted(runs, key=lambda run: (run[0] != "maximum (11)", run[1] != "tt", run[1], run[2]))
+
+
 def read_model_ber(path, corners, say=report):
     """BER against input power by corner."""
     curves = {}
@@ -397,17 +437,46 @@ def datasheet(root, readme, limits, runs, figures, records, ber, pending):
     headings = {
         "crossings": ("Corner crossings", "extracted", "make crossings"),
         "mismatch": ("Mismatch samples", "extracted", "make mismatch"),
-        "decode8": ("Eight-bit decode", "extracted", "make decode8"),
+        "corners": ("Decode at the corners", "extracted", "make corners"),
+        "mc": ("Decode under mismatch at 1.62 V", "extracted", "make mc VDD=1.62 SEED=7"),
+        "decode8": ("Eight-bit decode from rest", "extracted", "make decode8"),
         "model": ("Model sensitivity and yield", "model", "make model"),
     }
     out += ["## Further results", "",
             "These lines are quoted from the records of the long runs, each under the comment that names its run.", ""]
-    for key, (heading, tag, target) in headings.items():
+    def quoted(key):
+        heading, tag, target = headings[key]
         header, lines = records[key]
-        out += [f"### {heading}", "", f"Source: {tag}, `{target}` (runs/{key}.txt)."]
+        section = [f"### {heading}", "", f"Source: {tag}, `{target}` (runs/{key}.txt)."]
         if header:
-            out += ["", *(f"> {line}" for line in header)]
-        out += ["", *quote(lines), ""]
+            section += ["", *(f"> {line}" for line in header)]
+        return section + ["", *quote(lines), ""]
+
+    for key in headings:
+        if key != "model":
+            out += quoted(key)
+
+    # Input range
+    header, runs_in_range = records["range"]
+    out += ["### Input range", "", "Source: extracted, `make range` (runs/range.txt), 1011 with the threshold settled, as in the decode row."]
+    if header:
+        out += ["", *(f"> {line}" for line in header)]
+    out += ["", "| Gain step | Corner | Input (dBm) | Bit errors |", "|---|---|---|---|"]
+    out += [f"| {step} | {corner} | {power:.0f} | {errors} |" for step, corner, power, errors in runs_in_range]
+    out.append("")
+    for step in dict.fromkeys(run[0] for run in runs_in_range):
+        for corner in dict.fromkeys(run[1] for run in runs_in_range if run[0] == step):
+            decoded = [run[2] for run in runs_in_range if run[:2] == (step, corner) and run[3] == 0]
+            failed = [run[2] for run in runs_in_range if run[:2] == (step, corner) and run[3] > 0]
+            powers = " and ".join(f"{power:.0f}" for power in failed)
+            text = f"At the {step.split()[0]} gain step at {corner}, "
+            if decoded:
+                text += f"1011 decodes from {min(decoded):.0f} to {max(decoded):.0f} dBm"
+                text += f" and is lost at {powers} dBm." if failed else "."
+            else:
+                text += f"1011 is lost at {powers} dBm, the only inputs run there."
+            out.append(text)
+    out += [""] + quoted("model")
     out += ["The model's bit error rate against input power (runs/model_ber.csv) is:", "",
             "| Power (dBm) | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
     powers = sorted({power for curve in ber.values() for power, _ in curve})
@@ -440,12 +509,17 @@ def build(root, say=report):
     records = {
         "crossings": read_record(root / "runs" / "crossings.txt", "make crossings", [r"^row \S+, (met|not met):"], say),
         "mismatch": read_record(root / "runs" / "mismatch.txt", "make mismatch", [r"^\S+ \S+: \d+ samples, mean"], say),
+        "corners": read_record(root / "runs" / "corners.txt", "make corners",
+                               [r"^\S+: sent [01]+ received [01]*", r"bit_errors=", r"middle half"], say),
+        "mc": read_record(root / "runs" / "mc.txt", "make mc",
+                          [r"sent [01]+ received [01]*", r"bit_errors="], say),
         "decode8": read_record(root / "runs" / "decode8.txt", "make decode8",
                                [r"^\S+: sent [01]+ received [01]*", r"bit_errors=", r"ones between", r"middle half"],
                                say),
         "model": read_record(root / "runs" / "model.txt", "make model",
                              [r"^sensitivity at \S+: ", r"^sensitivity yield at "], say),
     }
+    records["range"] = read_range(root / "runs" / "range.txt", say)
     ber = read_model_ber(root / "runs" / "model_ber.csv", corners, say)
     pending = read_pending(root / "signoff" / "pending", say)
 

@@ -68,9 +68,9 @@ def test_datasheet_and_readme_table(tmp_path):
     shutil.copy(ROOT / "README.md", tmp_path)
     for name in ("rx.limits.toml", "pending"):
         shutil.copy(ROOT / "signoff" / name, tmp_path / "signoff")
-    for name in ("crossings.txt", "mismatch.txt", "decode8.txt"):
+    for name in ("crossings.txt", "mismatch.txt", "decode8.txt", "corners.txt", "mc.txt"):
         shutil.copy(ROOT / "runs" / name, tmp_path / "runs")
-    for name in ("model.txt", "model_ber.csv"):
+    for name in ("model.txt", "model_ber.csv", "range.txt"):
         shutil.copy(CASES / name, tmp_path / "runs")
     write_run(tmp_path, KNOWN)
 
@@ -83,6 +83,8 @@ def test_datasheet_and_readme_table(tmp_path):
     assert "| not measured | - |" in sheet
     assert "sensitivity yield at -74 dBm: 4000 of 4000" in sheet
     assert "| at least 60 dB | - / 66 | - / 70 | - / 59 | - / 65 |" in readme
+    assert "At the maximum gain step at ss_cold, 1011 is lost at -20 dBm, the only inputs run there." in sheet
+    assert "At the maximum gain step at tt, 1011 decodes from -60 to -20 dBm." in sheet
 
 
 def test_record_replaces_its_line_and_refuses_bad_input(tmp_path):
@@ -99,3 +101,31 @@ def test_record_replaces_its_line_and_refuses_bad_input(tmp_path):
     (run / "spec" / "values.csv").write_text(HEADER + "gain,tt,nan,dB,configured\n")
     with pytest.raises(datasheet.RecordError, match="value is nan"):
         record_run.record("T", "extracted", run, "signoff run", tmp_path, "abc1234", "2026-12-23")
+
+
+def test_range_runs_in_dbm_and_order(tmp_path):
+    header, runs = datasheet.read_range(CASES / "range.txt")
+    assert header[0].startswith("make range on commit abc1234")
+    assert [(step, corner, round(power, 1), errors) for step, corner, power, errors in runs] == [
+        ("maximum (11)", "tt", -60.0, 0),
+        ("maximum (11)", "tt", -40.0, 0),
+        ("maximum (11)", "tt", -20.0, 0),
+        ("maximum (11)", "ss_cold", -20.0, 1),
+        ("lowest (00)", "tt", -50.0, 0),
+    ]
+
+
+@pytest.mark.parametrize(
+    "line, reason",
+    [
+        ("decode tt vs_peak=2x: bit_errors=0", "is not a number"),
+        ("decode tt gain0_high=1 gain1_high=0 vs_peak=2m: bit_errors=0", "not a step"),
+        ("decode tt supply=1.62: bit_errors=0", "without vs_peak"),
+        ("nothing here", "holds no decode line"),
+    ],
+)
+def test_garbled_range_fails(tmp_path, line, reason):
+    path = tmp_path / "range.txt"
+    path.write_text(line + "\n")
+    with pytest.raises(datasheet.RecordError, match=reason):
+        datasheet.read_range(path)
