@@ -113,3 +113,37 @@ The review of the first landing read its netlists, benches, measurement code and
      - Medium
      - The core is signed off on Magic's extraction with the parallel fingers of each transistor merged, every wiring capacitor kept (``make extracted``).
      - ``pex`` and ``lvs`` of ``signoff/core.toml``; ``tests/test_merge_fingers.py``
+
+Review of the second and third landings
+---------------------------------------
+
+The review of the landings that brought the low-noise TIA, the drawn core and the model reran CI on a clean clone and ran the benches at stronger inputs than the rows use. Its five findings are below. Run G is ``signoff run signoff/rx.toml`` on commit ec235bb with the core extracted (README, under Results); the records named in the last column are under ``runs/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - The sign-off took 293.5 CPU minutes alone, about 21 for each of the seven decodes, so a 2-core CI machine would need 150 to 175 minutes against its 120.
+     - High
+     - The LO benches use 60 ps edges, the edge that a three-stage SKY130 inverter buffer makes into the switch-gate couplings (``bench/lo_driver.sp``), with lo_p the complement of lo_n, steps of at most 20 ps (10 ps in ``s11``) and a charge tolerance of 1e-12. At tt this reads the gain, the noise figure and S11 within 0.06, 0.02 and 0.20 dB of a run with a 2 ps step and reltol 1e-4, and the decode gives the same bits, with a quarter to a seventh of the time points. Every corner and mismatch sample is kept. Run G took 81 CPU minutes and 22.7 minutes of wall time on 8 cores, shared with other runs, and the core's sign-off 3.5 CPU minutes.
+     - ``runs/step_reference.txt``; ``runs/ci_time.txt``, printed by ``.ci/run`` at the end of each run
+   * - A burst from rest was not decoded cleanly: after the first one, ``data`` fell 0.67 us late, because the envelope decayed towards a threshold that had had one bit to climb from rest.
+     - Medium
+     - The threshold filter is 1.2 us instead of 11 us, still a linear low-pass two thirds of the way from the replica level to the envelope, and the comparator's gain-stage nfet is 4/1 instead of 16/4, so its first stage recovers from a one within 0.1 us. 10110100 from rest decodes at tt and ss_cold with no unsteady bit. The short filter follows the pattern, so the threshold at the bits of 1011 is 0.63, 0.33, 0.49 and 0.59 of the one level instead of 0.5. The model now reads those levels from a demodulator transient, and at -74 dBm its BER is 7.8e-5 at ss_hot, the worst corner, against 1e-3. The sensitivity for a BER of 1e-3 falls by 1.5 to 2.3 dB, to -76.1, -75.8, -75.0 and -75.0 dBm at tt, ss_cold, ss_hot and ff_hot (run G, ``runs/model.txt``). A threshold that tracks only while ``data`` is high would keep every bit near 0.5 and recover it, and is not built yet.
+     - ``make decode8`` and ``make decode8 CORNER=ss_cold`` (``runs/decode8.txt``); ``decode``, ``decode_mismatch``, ``threshold`` and ``model`` (run G)
+   * - A -30 dBm burst at maximum gain was read as 1111, because ``data`` fell only 0.93 us after the first one.
+     - Medium
+     - Not mended. The slow stage is the VGA's 50 pF input coupling. The overloaded op-amps pump it, and a burst that ends leaves about 8% of its amplitude on a first-order high-pass, which the envelope preamplifier reads as signal for about a microsecond. A 200 pF coupling decoded up to -20 dBm at tt, but it held the step that the LO start leaves at the TIA output under mismatch for 3.8 us, and two of the three ss_cold mismatch samples of the locked decode failed, so it was taken out. Clamps across the TIA feedback and the VGA outputs bent the model's two-tone slopes and were dropped. At maximum gain, 1011 decodes at -60 and -40 dBm at tt and is lost at -20 dBm there and at -30 dBm at ss_cold. At the lowest step it decodes from -50 to -20 dBm at tt. The design target stands in ``signoff/pending`` with these attempts.
+     - ``make range`` (``runs/range.txt``)
+   * - The corner and mismatch decode records came from the first-cut chain and named no commit.
+     - Low
+     - Rerun on the present chain. Every record under ``runs/`` names its commit and date.
+     - ``make corners``, ``make mc VDD=1.62 SEED=7`` (``runs/corners.txt``, ``runs/mc.txt``)
+   * - The README repeated the datasheet.
+     - Low
+     - The README keeps the design, the results with their runs, the ports, the set-up and the make targets. The measurement conventions, the model and the run time are in ``doc/design-notes.md``, and the generated datasheet quotes every record.
+     - reading

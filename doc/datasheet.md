@@ -45,32 +45,32 @@ The source gives the kind of netlist that made each figure and names its run. An
 
 | Row | Description | Min | Typ | Max | Unit | Limit | Met | Source |
 |---|---|---|---|---|---|---|---|---|
-| gain | Conversion gain at maximum gain, antenna pin to VGA differential output | 64.29 | 66.31 | 66.71 | dB | at least 60 dB | yes | extracted, run F |
-| s11 | S11, worst from 2.400 to 2.4835 GHz | -18.55 | -15.67 | -13.88 | dB | at most -10 dB | yes | extracted, run F |
-| nf | Noise figure estimate: LNTA .noise at RF, IF .noise with the switches held, Friis through 2/pi, image band counted | 9.351 | 9.351 | 11.08 | dB | at most 13 dB | yes | extracted, run F |
-| supply_current | Supply current, LO running | 2.396 | 2.396 | 2.396 | mA | at most 3 mA at tt | yes | extracted, run F |
-| decode | Bit errors of the whole chain on a -70 dBm OOK pattern 1011, threshold settled | 0 | 0 | 0 |  | 0 | yes | extracted, run F |
-| threshold_spread | Comparator threshold referred to the VGA output, 1 sigma of 30 mismatch samples, untrimmed (3 sigma at most 15 mV) | 2.387 | - | 2.387 | mV | at most 5 mV at ss_cold | yes | extracted, run F |
-| ber | Model bit error rate at -74 dBm, this corner's gain and noise figure, threshold offset 15 mV | 2.014e-12 | 2.014e-12 | 3.879e-08 |  | at most 0.001 | yes | model, run F |
-| decode_mismatch | Bit errors of the whole chain on a -70 dBm 1011 at 1.62 V, three fixed-seed mismatch samples | 0 | - | 0 |  | 0 at ss_cold | yes | extracted, run F |
-| decode_typical | Bit errors of the whole chain at typical | 0 | 0 | 0 |  | 0 at tt | yes | extracted, run F |
-| model_gain | Model conversion gain against the transistor front-end, magnitude of the difference | 0.02484 | 0.3958 | 0.3958 | dB | at most 1.5 dB | yes | model, run F |
-| lnta_stability | LNTA two-port stability factor mu (Edwards-Sinsky), least from 0.1 to 10 GHz | 1.062 | 1.092 | 1.161 |  | at least 1 | yes | extracted, run F |
-| tia_stability | TIA differential loop phase margin | 61.98 | 62.71 | 62.98 | deg | at least 45 deg | yes | extracted, run F |
-| tia_cm_stability | TIA common-mode loop phase margin | 59.33 | 61.31 | 63.30 | deg | at least 45 deg | yes | extracted, run F |
-| vga_stability | VGA differential loop phase margin, worst gain step | 74.41 | 79.02 | 83.38 | deg | at least 45 deg | yes | extracted, run F |
-| vga_cm_stability | VGA common-mode loop phase margin, worst gain step | 68.93 | 70.76 | 72.53 | deg | at least 45 deg | yes | extracted, run F |
-| servo_stability | LNTA bias servo loop phase margin | 110.0 | 111.8 | 113.1 | deg | at least 45 deg | yes | extracted, run F |
-| bias_startup | Bias start-up from a dead supply, time to settle within 5% after the supply reaches 90% | 5.559 | 6.438 | 7.553 | us | at most 10 us | yes | extracted, run F |
-| nf_stretch (stretch) | Noise figure estimate, stretch | 9.351 | 9.351 | 11.08 | dB | at most 10 dB | no | extracted, run F |
-| iip3 (stretch) | Model in-band IIP3, tones at fLO+5 and fLO+8 MHz, stretch | -33.30 | -30.86 | -28.96 | dBm | at least -30 dBm | no | model, run F |
+| gain | Conversion gain at maximum gain, antenna pin to VGA differential output | 64.20 | 66.23 | 66.66 | dB | at least 60 dB | yes | extracted, run G |
+| s11 | S11, worst from 2.400 to 2.4835 GHz | -19.80 | -16.49 | -14.30 | dB | at most -10 dB | yes | extracted, run G |
+| nf | Noise figure estimate: LNTA .noise at RF, IF .noise with the switches held, Friis through 2/pi, image band counted | 9.161 | 9.161 | 10.87 | dB | at most 13 dB | yes | extracted, run G |
+| supply_current | Supply current, LO running | 2.395 | 2.395 | 2.395 | mA | at most 3 mA at tt | yes | extracted, run G |
+| decode | Bit errors of the whole chain on a -70 dBm OOK pattern 1011, threshold settled | 0 | 0 | 0 |  | 0 | yes | extracted, run G |
+| threshold_spread | Comparator threshold referred to the VGA output, 1 sigma of 30 mismatch samples, untrimmed (3 sigma at most 15 mV) | 2.667 | - | 2.667 | mV | at most 5 mV at ss_cold | yes | extracted, run G |
+| ber | Model bit error rate at -74 dBm, this corner's gain and noise figure, threshold offset 15 mV | 1.410e-06 | 1.410e-06 | 7.784e-05 |  | at most 0.001 | yes | model, run G |
+| decode_mismatch | Bit errors of the whole chain on a -70 dBm 1011 at 1.62 V, three fixed-seed mismatch samples | 0 | - | 0 |  | 0 at ss_cold | yes | extracted, run G |
+| decode_typical | Bit errors of the whole chain at typical | 0 | 0 | 0 |  | 0 at tt | yes | extracted, run G |
+| model_gain | Model conversion gain against the transistor front-end, magnitude of the difference | 0.01296 | 0.01296 | 0.3688 | dB | at most 1.5 dB | yes | model, run G |
+| lnta_stability | LNTA two-port stability factor mu (Edwards-Sinsky), least from 0.1 to 10 GHz | 1.062 | 1.092 | 1.161 |  | at least 1 | yes | extracted, run G |
+| tia_stability | TIA differential loop phase margin | 61.98 | 62.71 | 62.98 | deg | at least 45 deg | yes | extracted, run G |
+| tia_cm_stability | TIA common-mode loop phase margin | 59.33 | 61.31 | 63.30 | deg | at least 45 deg | yes | extracted, run G |
+| vga_stability | VGA differential loop phase margin, worst gain step | 74.41 | 79.02 | 83.38 | deg | at least 45 deg | yes | extracted, run G |
+| vga_cm_stability | VGA common-mode loop phase margin, worst gain step | 68.93 | 70.76 | 72.53 | deg | at least 45 deg | yes | extracted, run G |
+| servo_stability | LNTA bias servo loop phase margin | 110.0 | 111.8 | 113.1 | deg | at least 45 deg | yes | extracted, run G |
+| bias_startup | Bias start-up from a dead supply, time to settle within 5% after the supply reaches 90% | 5.558 | 6.433 | 7.553 | us | at most 10 us | yes | extracted, run G |
+| nf_stretch (stretch) | Noise figure estimate, stretch | 9.161 | 9.161 | 10.87 | dB | at most 10 dB | no | extracted, run G |
+| iip3 (stretch) | Model in-band IIP3, tones at fLO+5 and fLO+8 MHz, stretch | -33.42 | -31.28 | -28.77 | dBm | at least -30 dBm | no | model, run G |
 
 The runs are recorded under runs/values, and a run later in this list replaces an earlier one's figures of the same row and corner. You add a run with `make record` and regenerate this file with `make datasheet`.
 
 | Run | Kind | Command | Commit | Date |
 |---|---|---|---|---|
-| S | schematic | `signoff sim signoff/rx.toml frontend s11 nf lnta_stability supply startup --schematic --samples 0` | 5a2fa48 | 2026-12-23 |
-| F | extracted | `signoff run signoff/rx.toml` | 29833e8 | 2026-12-23 |
+| S | schematic | `signoff sim signoff/rx.toml frontend s11 nf lnta_stability supply startup --schematic --samples 0` | ec235bb | 2026-12-24 |
+| G | extracted | `signoff run signoff/rx.toml` | ec235bb | 2026-12-24 |
 
 ## Plots
 
@@ -147,30 +147,90 @@ lnta_stability mu_min: 30 samples, mean 1.0911, sigma 0.00239, mean - 3 sigma 1.
 lnta_stability core_ma: 30 samples, mean 1.4174, sigma 0.104, mean - 3 sigma 1.1066, mean + 3 sigma 1.7281, least 1.1788, most 1.6686
 ```
 
-### Eight-bit decode
+### Decode at the corners
+
+Source: extracted, `make corners` (runs/corners.txt).
+
+> make corners on commit ec235bb, 2026-12-24: decode of 1011 at -70 dBm at tt ss_cold ss_hot ff_hot, extracted core
+
+```
+decode tt: sin_part=4.59e-08, cos_part=-1.8031e-08, bit_errors=0
+decode ss_cold: sin_part=2.2961e-08, cos_part=-2.1379e-08, bit_errors=0
+decode ss_hot: sin_part=2.4625e-08, cos_part=-2.5215e-08, bit_errors=0
+decode ff_hot: sin_part=5.2368e-08, cos_part=4.6053e-10, bit_errors=0
+ff_hot: sent 1011 received 1011
+ff_hot: bits that change level in their middle half: none
+ss_cold: sent 1011 received 1011
+ss_cold: bits that change level in their middle half: none
+ss_hot: sent 1011 received 1011
+ss_hot: bits that change level in their middle half: none
+tt: sent 1011 received 1011
+tt: bits that change level in their middle half: none
+```
+
+### Decode under mismatch at 1.62 V
+
+Source: extracted, `make mc VDD=1.62 SEED=7` (runs/mc.txt).
+
+> make mc VDD=1.62 SEED=7 SAMPLES=2 CORNER=tt on commit ec235bb, 2026-12-24: decode of 1011 at -70 dBm, the plain run and 2 mismatch samples, extracted core
+
+```
+decode tt vdd=1.62: sin_part=3.9472e-08, cos_part=-1.9122e-08, bit_errors=0
+decode tt vdd=1.62 mismatch: sin_part=3.8755e-08..4.2783e-08(sigma 2.85e-09), cos_part=-1.9765e-08..-1.8999e-08(sigma 5.42e-10), bit_errors=0
+tt_vdd_1.62: sent 1011 received 1011
+tt_vdd_1.62_sample_70001: sent 1011 received 1011
+tt_vdd_1.62_sample_70002: sent 1011 received 1011
+```
+
+### Eight-bit decode from rest
 
 Source: extracted, `make decode8` (runs/decode8.txt).
 
-> make decode8 CORNER=tt, 10110100 with the threshold from rest; made by make decode8
+> make decode8 CORNER=tt on commit ec235bb, 2026-12-24 01:55 UTC: 10110100 with the threshold from rest
+> make decode8 CORNER=ss_cold on commit ec235bb, 2026-12-24 01:55 UTC: 10110100 with the threshold from rest
 
 ```
-decode8 tt: bit_errors=1
+decode8 tt: bit_errors=0
 tt: sent 10110100 received 10110100
 tt: ones between the LO start and the burst: 0
-tt: bits that change level in their middle half: 2
+tt: bits that change level in their middle half: none
+decode8 ss_cold: bit_errors=0
+ss_cold: sent 10110100 received 10110100
+ss_cold: ones between the LO start and the burst: 0
+ss_cold: bits that change level in their middle half: none
 ```
+
+### Input range
+
+Source: extracted, `make range` (runs/range.txt), 1011 with the threshold settled, as in the decode row.
+
+> make range on commit ec235bb, 2026-12-24 01:55 UTC: decode of 1011, extracted core, vs_peak is the source EMF peak; made by make range
+
+| Gain step | Corner | Input (dBm) | Bit errors |
+|---|---|---|---|
+| maximum (11) | tt | -60 | 0 |
+| maximum (11) | tt | -40 | 0 |
+| maximum (11) | tt | -20 | 1 |
+| maximum (11) | ss_cold | -30 | 1 |
+| maximum (11) | ss_cold | -20 | 1 |
+| lowest (00) | tt | -50 | 0 |
+| lowest (00) | tt | -20 | 0 |
+
+At the maximum gain step at tt, 1011 decodes from -60 to -40 dBm and is lost at -20 dBm.
+At the maximum gain step at ss_cold, 1011 is lost at -30 and -20 dBm, the only inputs run there.
+At the lowest gain step at tt, 1011 decodes from -50 to -20 dBm.
 
 ### Model sensitivity and yield
 
 Source: model, `make model` (runs/model.txt).
 
-> model report of run F (signoff run signoff/rx.toml on commit 29833e8, extracted core), by python3 -m fukuro.model_report build/signoff/rx runs/model_ber.csv; make model writes this file from a run of its own
+> model report of run G (signoff run signoff/rx.toml on commit ec235bb, 2026-12-24, extracted core), by python3 -m fukuro.model_report build/signoff/rx runs/model_ber.csv; make model writes this file from a run of its own
 
 ```
-sensitivity at tt: -77.75 dBm for a BER of 1e-3
-sensitivity at ss_cold: -77.46 dBm for a BER of 1e-3
-sensitivity at ss_hot: -76.48 dBm for a BER of 1e-3
-sensitivity at ff_hot: -77.31 dBm for a BER of 1e-3
+sensitivity at tt: -76.06 dBm for a BER of 1e-3
+sensitivity at ss_cold: -75.77 dBm for a BER of 1e-3
+sensitivity at ss_hot: -74.98 dBm for a BER of 1e-3
+sensitivity at ff_hot: -74.97 dBm for a BER of 1e-3
 sensitivity yield at -74 dBm: 4000 of 4000 (100.0%), four corners times 1000 comparator offsets of sigma 5 mV, seed 7
 ```
 
@@ -178,22 +238,22 @@ The model's bit error rate against input power (runs/model_ber.csv) is:
 
 | Power (dBm) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| -90 | 4.98e-01 | 5.00e-01 | 4.98e-01 | 4.97e-01 |
-| -88 | 4.92e-01 | 4.95e-01 | 4.95e-01 | 4.92e-01 |
-| -86 | 4.72e-01 | 4.79e-01 | 4.84e-01 | 4.74e-01 |
-| -84 | 4.03e-01 | 4.24e-01 | 4.47e-01 | 4.15e-01 |
-| -82 | 2.39e-01 | 2.76e-01 | 3.41e-01 | 2.70e-01 |
-| -80 | 5.63e-02 | 7.89e-02 | 1.54e-01 | 8.28e-02 |
-| -78 | 1.87e-03 | 3.72e-03 | 2.08e-02 | 4.97e-03 |
-| -76 | 1.58e-06 | 5.60e-06 | 2.53e-04 | 1.34e-05 |
-| -74 | 2.01e-12 | 1.83e-11 | 3.88e-08 | 1.44e-10 |
-| -72 | 4.06e-23 | 1.65e-21 | 3.00e-15 | 1.22e-19 |
-| -70 | 7.96e-42 | 3.48e-39 | 6.40e-28 | 1.40e-35 |
-| -68 | 9.89e-74 | 1.88e-69 | 8.15e-50 | 7.37e-63 |
-| -66 | 3.59e-127 | 2.68e-120 | 7.80e-87 | 1.17e-108 |
-| -64 | 1.92e-264 | 3.28e-241 | 4.42e-186 | 1.98e-239 |
-| -62 | 0.00e+00 | 0.00e+00 | 1.30e-298 | 0.00e+00 |
-| -60 | 0.00e+00 | 0.00e+00 | 0.00e+00 | 0.00e+00 |
+| -90 | 5.01e-01 | 5.00e-01 | 5.01e-01 | 4.98e-01 |
+| -88 | 4.88e-01 | 5.00e-01 | 4.95e-01 | 4.95e-01 |
+| -86 | 4.64e-01 | 5.00e-01 | 4.80e-01 | 4.85e-01 |
+| -84 | 4.01e-01 | 4.44e-01 | 4.43e-01 | 4.54e-01 |
+| -82 | 2.75e-01 | 3.19e-01 | 3.55e-01 | 3.71e-01 |
+| -80 | 1.22e-01 | 1.57e-01 | 2.06e-01 | 2.21e-01 |
+| -78 | 2.36e-02 | 3.55e-02 | 6.57e-02 | 7.22e-02 |
+| -76 | 8.68e-04 | 1.66e-03 | 6.73e-03 | 7.23e-03 |
+| -74 | 1.41e-06 | 3.59e-06 | 7.78e-05 | 7.21e-05 |
+| -72 | 8.10e-12 | 2.75e-11 | 1.60e-08 | 1.00e-08 |
+| -70 | 2.91e-21 | 1.23e-20 | 2.69e-15 | 7.35e-16 |
+| -68 | 1.02e-37 | 4.46e-37 | 2.81e-27 | 2.84e-26 |
+| -66 | 1.04e-65 | 3.25e-65 | 7.02e-48 | 1.08e-41 |
+| -64 | 4.21e-109 | 1.82e-112 | 1.34e-82 | 2.66e-66 |
+| -62 | 4.00e-176 | 1.51e-218 | 2.91e-140 | 1.59e-105 |
+| -60 | 2.22e-283 | 0.00e+00 | 3.23e-271 | 5.78e-168 |
 
 ## What is not met
 
@@ -201,7 +261,7 @@ These rows stand in the sign-off's pending list as it read when this file was ge
 
 | Item | Reason |
 |---|---|
-| decode8_glitch | make decode8 at tt (runs/decode8.txt) receives 10110100, but bit 2, the first 0 after the first 1 with the threshold starting from rest, changes level inside its middle half: 1 error; the cause (the envelope falls slowly towards a threshold still low from rest) is in doc/failures/decode8-first-zero.md, no fix has been tried |
-| ci_cpu_budget | missed after four recorded attempts: the receiver's sign-off took 279 CPU minutes of ngspice in run F (signoff run signoff/rx.toml on 29833e8), about 287 with the core's, above the budget of about 180, so a 2-core machine would need about 145 minutes against CI's 120; the seven decode runs take 141 of them, the model bench 27 and its planted fault 29; attempts: reltol 1e-3 in every decode transient (kept), a wider step cap and a breakpoint-free LO (no gain), trtol 20 (taken out), chgtol, trtol, gear and step-cap trials on the decode deck (best within 0.1 dB saves about 15%, not taken; doc/failures/decode-run-time.md) |
-| iip3_stretch | stretch row iip3 missed: -33.3 dBm at ss_cold and -30.9 dBm at tt against at least -30 (model, run F; -29.1 at ss_hot and -29.0 at ff_hot meet it); the TIA and VGA outputs carry the 5 and 8 MHz tones with little filtering; no attempt made |
-| nf_stretch | stretch row nf_stretch missed: 11.08 dB at ss_hot against at most 10 (extracted, run F; 9.35, 9.77 and 9.39 dB at tt, ss_cold and ff_hot meet it); attempt 1 was the low-noise TIA op-amp |
+| iip3_stretch | stretch row iip3 missed at tt and ss_cold: -31.3 dBm at tt and -33.4 dBm at ss_cold against at least -30 (model, run G on ec235bb; -29.3 at ss_hot and -28.8 at ff_hot meet it); attempt 1: a TIA pole near 4 MHz (3.9 pF feedback capacitors) gave -30.17 dBm at ss_cold with 63.31 dB of gain and was not adopted (runs/iip3.txt) |
+| nf_stretch | stretch row nf_stretch missed at ss_hot: 10.87 dB at ss_hot against at most 10 (extracted, run G on ec235bb; 9.16, 9.55 and 9.23 dB at tt, ss_cold and ff_hot meet it); about half the IF noise there is the TIA op-amp's common-mode noise, which the held switch turns into a difference current; attempt 1 was the low-noise TIA op-amp, attempt 2 half the first-stage loads on the fast common-mode path (10.66 dB estimate, not adopted; doc/failures/nf-stretch-common-mode-noise.md) |
+| strong_burst | design target missed: 1011 at maximum gain decodes at -60 and -40 dBm at tt but reads 1111 at -20 dBm there, and at -30 and -20 dBm at ss_cold (make range, runs/range.txt on ec235bb; the lowest gain step decodes -50 to -20 dBm at tt); the VGA input coupling holds the charge that the overloaded op-amps pump into it; attempts: clamps across the TIA feedback and the VGA outputs (dropped, they bent the model two-tone slopes), a 200 pF VGA input coupling (decoded up to -20 dBm at tt, taken out because it held the LO-start offset under mismatch and failed two ss_cold mismatch decodes), a faster follower-gate coupling (no gain), clamps from the VGA outputs to the summing nodes (worse); doc/failures/strong-burst-recovery.md |
+| integrated_lo | not built yet: the integrated LC oscillator with one-time trim that replaces the bench LO; every bench drives lo_p and lo_n from a source through 50 ohm |

@@ -1,0 +1,32 @@
+# Noise figure at ss_hot above the stretch row
+
+The noise figure estimate at ss_hot is 11.08 dB with the drawn core (run F), against the stretch row's 10 dB. The binding row of 13 dB is met at every corner.
+
+## Where the noise comes from
+
+The `nf` bench at ss_hot (`signoff sim signoff/rx.toml nf --corner ss_hot` on 24b4bd4, extracted core) gives an RF noise factor of 3.35, doubled by the image band to 6.70, and an IF part of 6.12, so 12.8 in all. A copy of its IF `.noise` run with a device breakdown, with the running mixer's admittance that the run measured (1.126 mS, 12.7 uS) held fixed, splits the IF noise as follows:
+
+| Devices of the TIA op-amp | Share of the IF noise power |
+|---|---|
+| input pair | 40% |
+| load bias source (`xloadsource`) | 15% |
+| common-mode amplifier tail (`xcmtail`) | 11% |
+| fold diode and mirror | 9% |
+| main tail | 6% |
+| slow and fast load halves | 7% |
+
+Flicker noise is under 2% of the total. About half of the IF noise comes from devices that only move the output common mode. They reach the differential output because the bench holds one switch on and one off, as the specification's estimate prescribes, so the two TIA inputs see different impedances to ground and the feedback resistors convert the common-mode noise into a difference current. With the LO running both inputs see the same impedance on average, so the estimate charges the receiver with noise that it does not have in use. Even with all of that noise removed the estimate would be near 9.9 dB, so the stretch row leaves no margin at ss_hot.
+
+## Attempt
+
+The first-stage loads are split into a fast quarter on the common-mode control and a slow three quarters behind a 0.1 MHz filter. More loop gain at 2 MHz suppresses more of the loads' own noise, so the split was tried both ways in the same noise copy:
+
+| First-stage loads on the fast path | IF noise at the TIA input (A/rtHz) | Noise figure estimate |
+|---|---|---|
+| a quarter (as built) | 9.88e-12 | 11.08 dB |
+| an eighth | 1.47e-11 | worse |
+| a half | 8.87e-12 | 10.66 dB |
+
+A half reaches 10.66 dB, still above 10 dB, and raises the common-mode loop gain at its crossover, whose margin is 52.6 degrees at the worst crossing today. It was not adopted. The row stays in `signoff/pending` with its figure.
+
+Seen in copies of the `nf` run deck in a scratch folder, with the admittance fixed, so the estimate moves only with the IF noise.
