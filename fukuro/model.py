@@ -125,6 +125,12 @@ def bit_error_rate(amplitude, sigma, threshold):
     return 0.5 * (rayleigh_exceed(threshold, sigma) + rician_below(threshold, amplitude, sigma))
 
 
+def output_amplitude(gain_db, power_dbm, source_resistance=50.0):
+    """Return the VGA output amplitude for an available power at the antenna pin, with this gain."""
+    power = 1e-3 * 10 ** (finite(power_dbm, "input power") / 10)
+    return 10 ** (finite(gain_db, "gain") / 20) * math.sqrt(2 * power * positive(source_resistance, "source resistance"))
+
+
 @dataclass(frozen=True)
 class ReceiverModel:
     corner: str
@@ -170,8 +176,7 @@ class ReceiverModel:
 
     def output_amplitude(self, power_dbm):
         """Return the VGA output amplitude for an available power at the antenna pin."""
-        power = 1e-3 * 10 ** (finite(power_dbm, "input power") / 10)
-        return self.gain * math.sqrt(2 * power * self.source_resistance)
+        return output_amplitude(self.gain_db, power_dbm, self.source_resistance)
 
     def noise_sigma(self):
         """Return the output noise per quadrature, with the noise figure flat over the noise bandwidth."""

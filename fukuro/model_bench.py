@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from fukuro.intercept import amplitude_to_dbm, cubic_intercept, intercept_amplitude, two_tone_coefficient
-from fukuro.model import ReceiverModel, intercept_cascade, receiver_noise_factor
+from fukuro.model import ReceiverModel, intercept_cascade, output_amplitude, receiver_noise_factor
 from fukuro.records import MeasurementError, complex_column, read_params, read_table, real_column, require
 from fukuro.spectrum import tone_amplitude, tone_over_trend, tones_over_trend
 
@@ -246,7 +246,6 @@ def bit_fractions(folder):
 # BER row: input power and comparator offset referred to the VGA output
 ROW_POWER_DBM = -74.0
 ROW_OFFSET = 0.015
-SOURCE_RESISTANCE = 50.0
 
 
 def fit(folder, corner):
@@ -296,7 +295,7 @@ def fit(folder, corner):
     iip3_dbm = amplitude_to_dbm(intercept_cascade(points))
 
     # Threshold at each bit, at this corner's VGA amplitude for the BER row
-    amplitude = gain * math.sqrt(2 * 1e-3 * 10 ** (ROW_POWER_DBM / 10) * SOURCE_RESISTANCE)
+    amplitude = output_amplitude(20 * math.log10(gain), ROW_POWER_DBM)
     run_deck(folder, "threshold_pattern.sp", deck("threshold_pattern.sp").replace("AMPLITUDE", f"{amplitude:.6g}"), ["pattern.dat"])
     fractions = bit_fractions(folder)
 

@@ -7,6 +7,7 @@ from scipy.integrate import quad
 from scipy.special import i0e
 
 from fukuro.model import (
+    output_amplitude,
     BOLTZMANN,
     ReceiverModel,
     bit_error_rate,
@@ -173,3 +174,11 @@ def test_a_high_threshold_on_a_one_costs_more_than_the_same_on_a_zero_saves():
 def test_bad_bit_fractions_fail(fractions):
     with pytest.raises(MeasurementError):
         nominal(bit_fractions=fractions)
+
+
+def test_output_amplitude_known_answer():
+    # -74 dBm into 50 ohm is 63.1 uV peak at the pin, and 60 dB makes it 63.1 mV
+    assert output_amplitude(60.0, -74.0) == pytest.approx(0.0630957, rel=1e-5)
+    assert nominal().output_amplitude(-74.0) == pytest.approx(output_amplitude(60.0, -74.0), rel=1e-12)
+    with pytest.raises(MeasurementError):
+        output_amplitude(60.0, -74.0, 0.0)
