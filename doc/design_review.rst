@@ -147,3 +147,7 @@ The review of the landings that brought the low-noise TIA, the drawn core and th
      - Low
      - The README keeps the design, the results with their runs, the ports, the set-up and the make targets. The measurement conventions, the model and the run time are in ``doc/design-notes.md``, and the generated datasheet quotes every record.
      - reading
+   * - The threshold spread and the trip amplitudes come from ideal 10 uA feeds and an ideal V_CM, so they leave out the bias block's current and mismatch at the corner.
+     - Low
+     - Stated in the README's notes, not remeasured.
+     - reading

@@ -45,6 +45,8 @@ The figures come from these runs of 2026-12-24, both on commit ec235bb and recor
 
 The drawn core costs 0.8 to 1.5 dB of gain and 0.7 to 1.1 dB of noise figure, mostly through the wiring capacitance on the LNTA output. The input match was set with that wiring and the MIM bottom plates in place, so the schematic alone reads S11 of -9.97 dB at ff_hot, where the drawn core reads -19.8 dB. The noise figure meets its limit everywhere and misses the 10 dB stretch row at ss_hot (10.87 dB).
 
+The threshold spread and the trip amplitudes are measured on the envelope detector and comparator fed from ideal 10 uA bias currents and an ideal V_CM, so they leave out the bias block's current at the corner and its mismatch.
+
 A burst from rest, 10110100 with the threshold starting at its no-signal level, decodes at tt and ss_cold (`make decode8`, `runs/decode8.txt`). The threshold filter that makes this possible, about 1.2 us, follows the pattern, so the model's sensitivity for a BER of 1e-3 is 1.5 to 2.3 dB lower than with a slow filter, from -76.1 dBm at tt to -75.0 dBm at ss_hot and ff_hot. The BER at -74 dBm is 7.8e-5 at worst, against the limit of 1e-3. At maximum gain, 1011 decodes from -70 to -40 dBm at tt but is lost at -20 dBm, and at -30 dBm at ss_cold, because the VGA's input coupling recovers slowly from overload. At the lowest gain step it decodes from -50 to -20 dBm (`make range`, `runs/range.txt`). Both limitations are described in `signoff/pending`.
 
 `doc/datasheet.md` collects every figure with its run, the long make targets' records and the plots. `doc/design-notes.md` explains how each figure is measured, the receiver model behind the model rows, and what each bench costs to run. What is not met is listed in `signoff/pending`.
