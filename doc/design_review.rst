@@ -151,3 +151,7 @@ The review of the landings that brought the low-noise TIA, the drawn core and th
      - Low
      - Stated in the README's notes, not remeasured.
      - reading
+   * - With the LO stopped no switch loads the TIA inputs, so the common-mode margin read 40.9 degrees at ss, 1.62 V, -40 C, passives low.
+     - Low
+     - 0.87 kohm and 10 pF to ground a side, 55.6 degrees there.
+     - ``tia_loop``; ``make crossings``

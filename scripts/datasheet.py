@@ -115,14 +115,18 @@ def read_index(path):
     return runs
 
 
-def read_limits(path):
-    """The specification, its corners and its rows."""
-    try:
-        limits = tomllib.loads(read_text(path))
-    except tomllib.TOMLDecodeError as error:
-        raise RecordError(f"{show(path)}: {error}") from None
+def read_limits(path, project=None):
+    """The specification, its corners and its rows, then the project's own rows."""
+    tables = []
+    for source in [path] + ([project] if project else []):
+        try:
+            tables.append(tomllib.loads(read_text(source)))
+        except tomllib.TOMLDecodeError as error:
+            raise RecordError(f"{show(source)}: {error}") from None
+    limits = tables[0]
+    own = tables[1].get("spec", []) if project else []
     corners = [corner["name"] for corner in limits.get("corner", [])]
-    specs = limits.get("spec", [])
+    specs = limits.get("spec", []) + own
     if TYPICAL not in corners or not specs:
         raise RecordError(f"{show(path)} lacks the {TYPICAL} corner or the rows of the specification")
     for spec in specs:
@@ -500,8 +504,9 @@ def datasheet(root, readme, limits, runs, figures, records, ber, pending):
 def build(root, say=report):
     root = Path(root)
     values = root / "runs" / "values"
-    limits, corners, specs = read_limits(root / "signoff" / "rx.limits.toml")
-    say(f"datasheet: read {show(root / 'signoff' / 'rx.limits.toml')} ({len(specs)} rows)")
+    limits, corners, specs = read_limits(root / "signoff" / "rx.limits.toml", root / "signoff" / "rx.toml")
+    say(f"datasheet: read {show(root / 'signoff' / 'rx.limits.toml')} and {show(root / 'signoff' / 'rx.toml')} "
+        f"({len(specs)} rows)")
     runs = read_index(values / "runs.csv")
     say(f"datasheet: read {show(values / 'runs.csv')} ({len(runs)} runs)")
     figures = collect(runs, values, corners, specs, say)

@@ -66,7 +66,7 @@ def test_datasheet_and_readme_table(tmp_path):
     for folder in ("runs", "signoff", "doc"):
         (tmp_path / folder).mkdir()
     shutil.copy(ROOT / "README.md", tmp_path)
-    for name in ("rx.limits.toml", "pending"):
+    for name in ("rx.limits.toml", "rx.toml", "pending"):
         shutil.copy(ROOT / "signoff" / name, tmp_path / "signoff")
     for name in ("crossings.txt", "mismatch.txt", "decode8.txt", "corners.txt", "mc.txt"):
         shutil.copy(ROOT / "runs" / name, tmp_path / "runs")
@@ -83,8 +83,20 @@ def test_datasheet_and_readme_table(tmp_path):
     assert "| not measured | - |" in sheet
     assert "sensitivity yield at -74 dBm: 4000 of 4000" in sheet
     assert "| at least 60 dB | - / 66 | - / 70 | - / 59 | - / 65 |" in readme
+    assert "| TIA common-mode loop phase margin with the LO stopped | at least 45 deg |" in readme
     assert "At the maximum gain step at ss_cold, 1011 is lost at -20 dBm, the only inputs run there." in sheet
     assert "At the maximum gain step at tt, 1011 decodes from -60 to -20 dBm." in sheet
+
+
+def test_project_rows_follow_the_locked_rows(tmp_path):
+    (tmp_path / "rx.toml").write_text('[[spec]]\nname = "own"\nfigure = "tia_loop.own_deg"\nmin = 45\n')
+    print("reading the locked rows, then a project row")
+    _, _, specs = datasheet.read_limits(ROOT / "signoff" / "rx.limits.toml", tmp_path / "rx.toml")
+    assert [spec["name"] for spec in specs[:len(SPECS)]] == [spec["name"] for spec in SPECS]
+    assert specs[-1]["name"] == "own"
+    (tmp_path / "rx.toml").write_text("[[spec]\n")
+    with pytest.raises(datasheet.RecordError, match="rx.toml"):
+        datasheet.read_limits(ROOT / "signoff" / "rx.limits.toml", tmp_path / "rx.toml")
 
 
 def test_record_replaces_its_line_and_refuses_bad_input(tmp_path):

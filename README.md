@@ -41,7 +41,7 @@ Every row of the specification is judged with the RF core drawn and extracted (M
 
 The figures come from these runs of 2026-12-24, both on commit ec235bb and recorded under `runs/values/`:
 - Run G, extracted: `signoff run signoff/rx.toml`, which ended with SIGNOFF PASS (every row met, both planted faults caught). The core's own sign-off, `signoff run signoff/core.toml`, passed on the same commit.
-- Run S, schematic: `signoff sim signoff/rx.toml frontend s11 nf lnta_stability supply startup --schematic --samples 0`. The loop, threshold and servo benches hold no drawn part, so one figure stands for both. The decode and the model were run with the core extracted only.
+- Run S, schematic: `signoff sim signoff/rx.toml frontend s11 nf lnta_stability supply startup --schematic --samples 0`. The threshold, servo and VGA loop benches hold no drawn part, and the TIA loop holds it only with the LO stopped, so one figure stands for both. The decode and the model were run with the core extracted only.
 
 The drawn core costs 0.8 to 1.5 dB of gain and 0.7 to 1.1 dB of noise figure, mostly through the wiring capacitance on the LNTA output. The input match was set with that wiring and the MIM bottom plates in place, so the schematic alone reads S11 of -9.97 dB at ff_hot, where the drawn core reads -19.8 dB. The noise figure meets its limit everywhere and misses the 10 dB stretch row at ss_hot (10.87 dB).
 
