@@ -381,9 +381,8 @@ def quote(lines):
     return ["```"] + lines + ["```"]
 
 
-def datasheet(root, readme, limits, runs, figures, records, ber, pending):
+def datasheet(root, readme, limits, specs, runs, figures, records, ber, pending):
     corners = [corner["name"] for corner in limits["corner"]]
-    specs = limits["spec"]
     opening, ports = readme_parts(readme, root / "README.md")
     out = [GENERATED, "", "# fukuro-rx datasheet", "", opening, "", "## Ports", "", ports, ""]
 
@@ -401,7 +400,8 @@ def datasheet(root, readme, limits, runs, figures, records, ber, pending):
     out += ["## Key parameters", "",
             "Each row gives the least, the typical (tt) and the greatest figure over the corners that the row "
             "is judged at, with the worst mismatch sample where a row has samples. A row is met when the figure "
-            "at every one of those corners is within its limit. Stretch rows are goals beyond the specification.",
+            "at every one of those corners is within its limit. Stretch rows are goals beyond the specification, "
+            "and the rows after the specification's are the project's own.",
             "",
             "The source gives the kind of netlist that made each figure and names its run. An extracted figure "
             "comes from the core drawn and extracted, with the IF chain from its schematic. A schematic figure "
@@ -531,7 +531,7 @@ def build(root, say=report):
     readme = root / "README.md"
     readme_text = read_text(readme)
     say(f"datasheet: read {show(readme)}")
-    sheet = datasheet(root, readme_text, limits, runs, figures, records, ber, pending)
+    sheet = datasheet(root, readme_text, limits, specs, runs, figures, records, ber, pending)
     readme_text = replace_table(readme_text, results_table(specs, figures, corners), readme)
 
     # Write both files only after every record has been read

@@ -84,6 +84,7 @@ def test_datasheet_and_readme_table(tmp_path):
     assert "sensitivity yield at -74 dBm: 4000 of 4000" in sheet
     assert "| at least 60 dB | - / 66 | - / 70 | - / 59 | - / 65 |" in readme
     assert "| TIA common-mode loop phase margin with the LO stopped | at least 45 deg |" in readme
+    assert "| tia_cm_stability_lo_stopped | TIA common-mode loop phase margin with the LO stopped |" in sheet
     assert "At the maximum gain step at ss_cold, 1011 is lost at -20 dBm, the only inputs run there." in sheet
     assert "At the maximum gain step at tt, 1011 decodes from -60 to -20 dBm." in sheet
 

@@ -19,35 +19,37 @@ Every row of the specification is judged with the RF core drawn and extracted (M
 
 | Row | Limit | tt (sch / ext) | ss_cold (sch / ext) | ss_hot (sch / ext) | ff_hot (sch / ext) |
 |---|---|---|---|---|---|
-| Conversion gain at maximum gain, antenna pin to VGA differential output | at least 60 dB | 67.40 / 66.23 | 65.73 / 64.20 | 66.27 / 64.77 | 67.44 / 66.66 |
-| S11, worst from 2.400 to 2.4835 GHz | at most -10 dB | -12.00 / -16.49 | -15.64 / -14.30 | -15.39 / -14.39 | -9.969 / -19.80 |
-| Noise figure estimate: LNTA .noise at RF, IF .noise with the switches held, Friis through 2/pi, image band counted | at most 13 dB (stretch at most 10 dB) | 8.404 / 9.161 | 8.543 / 9.555 | 9.822 / 10.87 | 8.578 / 9.226 |
+| Conversion gain at maximum gain, antenna pin to VGA differential output | at least 60 dB | 67.39 / 66.22 | 65.74 / 64.22 | 66.28 / 64.77 | 67.39 / 66.62 |
+| S11, worst from 2.400 to 2.4835 GHz | at most -10 dB | -12.24 / -16.37 | -15.81 / -14.16 | -15.37 / -14.25 | -10.23 / -19.85 |
+| Noise figure estimate: LNTA .noise at RF, IF .noise with the switches held, Friis through 2/pi, image band counted | at most 13 dB (stretch at most 10 dB) | 7.904 / 8.568 | 7.679 / 8.517 | 8.924 / 9.812 | 8.143 / 8.744 |
 | Supply current, LO running | at most 3 mA at tt | 2.395 / 2.395 | - / - | - / - | - / - |
 | Bit errors of the whole chain on a -70 dBm OOK pattern 1011, threshold settled | 0 | - / 0 | - / 0 | - / 0 | - / 0 |
 | Comparator threshold referred to the VGA output, 1 sigma of 30 mismatch samples, untrimmed (3 sigma at most 15 mV) | at most 5 mV at ss_cold | - | 2.667 | - | - |
-| Model bit error rate at -74 dBm, this corner's gain and noise figure, threshold offset 15 mV | at most 0.001 | 1.410e-06 | 3.590e-06 | 7.784e-05 | 7.205e-05 |
+| Model bit error rate at -74 dBm, this corner's gain and noise figure, threshold offset 15 mV | at most 0.001 | 3.082e-07 | 2.635e-07 | 1.311e-05 | 4.119e-05 |
 | Bit errors of the whole chain on a -70 dBm 1011 at 1.62 V, three fixed-seed mismatch samples | 0 at ss_cold | - / - | - / 0 | - / - | - / - |
-| Model conversion gain against the transistor front-end, magnitude of the difference | at most 1.5 dB | 0.01296 | 0.3688 | 0.2185 | 0.02822 |
+| Model conversion gain against the transistor front-end, magnitude of the difference | at most 1.5 dB | 0.04532 | 0.3829 | 0.2235 | 0.03925 |
 | LNTA two-port stability factor mu (Edwards-Sinsky), least from 0.1 to 10 GHz | at least 1 | 1.158 / 1.092 | 1.120 / 1.071 | 1.108 / 1.062 | 1.270 / 1.161 |
-| TIA differential loop phase margin | at least 45 deg | 62.71 | 62.98 | 62.37 | 61.98 |
-| TIA common-mode loop phase margin | at least 45 deg | 61.31 | 59.33 | 61.91 | 63.30 |
-| VGA differential loop phase margin, worst gain step | at least 45 deg | 79.02 | 83.38 | 81.04 | 74.41 |
+| TIA differential loop phase margin | at least 45 deg | 72.10 | 72.70 | 71.95 | 71.08 |
+| TIA common-mode loop phase margin | at least 45 deg | 63.19 | 62.25 | 63.99 | 63.93 |
+| VGA differential loop phase margin, worst gain step | at least 45 deg | 79.01 | 83.37 | 81.03 | 74.39 |
 | VGA common-mode loop phase margin, worst gain step | at least 45 deg | 70.76 | 72.53 | 72.39 | 68.93 |
 | LNTA bias servo loop phase margin | at least 45 deg | 111.8 | 113.1 | 112.3 | 110.0 |
-| Bias start-up from a dead supply, time to settle within 5% after the supply reaches 90% | at most 10 us | 6.439 / 6.433 | 7.554 / 7.553 | 7.464 / 7.462 | 5.559 / 5.558 |
-| Model in-band IIP3, tones at fLO+5 and fLO+8 MHz, stretch | at least -30 dBm (stretch) | -31.28 | -33.42 | -29.33 | -28.77 |
+| Bias start-up from a dead supply, time to settle within 5% after the supply reaches 90% | at most 10 us | 6.412 / 6.411 | 7.292 / 7.294 | 7.240 / 7.235 | 5.557 / 5.558 |
+| Model in-band IIP3, tones at fLO+5 and fLO+8 MHz, stretch | at least -30 dBm (stretch) | -31.29 | -33.32 | -29.22 | -28.79 |
+| TIA differential loop phase margin with the LO stopped | at least 45 deg | - / 70.60 | - / 71.87 | - / 70.85 | - / 68.94 |
+| TIA common-mode loop phase margin with the LO stopped | at least 45 deg | - / 62.72 | - / 61.74 | - / 63.55 | - / 63.46 |
 
 <!-- end of results table -->
 
-The figures come from these runs of 2026-12-24, both on commit ec235bb and recorded under `runs/values/`:
-- Run G, extracted: `signoff run signoff/rx.toml`, which ended with SIGNOFF PASS (every row met, both planted faults caught). The core's own sign-off, `signoff run signoff/core.toml`, passed on the same commit.
+The figures come from these runs of 2026-12-24, both on commit fac1dad and recorded under `runs/values/`:
+- Run I, extracted: `signoff run signoff/rx.toml`, which ended with SIGNOFF PASS (every row met, both planted faults caught). The core's own sign-off, `signoff run signoff/core.toml`, passed on the same commit.
 - Run S, schematic: `signoff sim signoff/rx.toml frontend s11 nf lnta_stability supply startup --schematic --samples 0`. The threshold, servo and VGA loop benches hold no drawn part, and the TIA loop holds it only with the LO stopped, so one figure stands for both. The decode and the model were run with the core extracted only.
 
-The drawn core costs 0.8 to 1.5 dB of gain and 0.7 to 1.1 dB of noise figure, mostly through the wiring capacitance on the LNTA output. The input match was set with that wiring and the MIM bottom plates in place, so the schematic alone reads S11 of -9.97 dB at ff_hot, where the drawn core reads -19.8 dB. The noise figure meets its limit everywhere and misses the 10 dB stretch row at ss_hot (10.87 dB).
+The drawn core costs 0.8 to 1.5 dB of gain and 0.6 to 0.9 dB of noise figure, mostly through the wiring capacitance on the LNTA output. The input match was set with that wiring and the MIM bottom plates in place, so the schematic alone reads S11 of -10.2 dB at ff_hot, where the drawn core reads -19.8 dB. The noise figure meets its limit and the 10 dB stretch row at every corner, with 9.81 dB at ss_hot.
 
 The threshold spread and the trip amplitudes are measured on the envelope detector and comparator fed from ideal 10 uA bias currents and an ideal V_CM, so they leave out the bias block's current at the corner and its mismatch.
 
-A burst from rest, 10110100 with the threshold starting at its no-signal level, decodes at tt and ss_cold (`make decode8`, `runs/decode8.txt`). The threshold filter that makes this possible, about 1.2 us, follows the pattern, so the model's sensitivity for a BER of 1e-3 is 1.5 to 2.3 dB lower than with a slow filter, from -76.1 dBm at tt to -75.0 dBm at ss_hot and ff_hot. The BER at -74 dBm is 7.8e-5 at worst, against the limit of 1e-3. At maximum gain, 1011 decodes from -70 to -40 dBm at tt but is lost at -20 dBm, and at -30 dBm at ss_cold, because the VGA's input coupling recovers slowly from overload. At the lowest gain step it decodes from -50 to -20 dBm (`make range`, `runs/range.txt`). Both limitations are described in `signoff/pending`.
+A burst from rest, 10110100 with the threshold starting at its no-signal level, decodes at tt and ss_cold (`make decode8`, `runs/decode8.txt`). The threshold filter that makes this possible, about 1.2 us, follows the pattern, so the model's sensitivity for a BER of 1e-3 is 1.5 to 2.3 dB lower than with a slow filter, from -76.3 dBm at tt to -75.1 dBm at ff_hot. The BER at -74 dBm is 4.1e-5 at worst, against the limit of 1e-3. At maximum gain, 1011 decodes from -70 to -40 dBm at tt but is lost at -20 dBm, and at -30 dBm at ss_cold, because the VGA's input coupling recovers slowly from overload. At the lowest gain step it decodes from -50 to -20 dBm (`make range`, `runs/range.txt`). Both limitations are described in `signoff/pending`.
 
 `doc/datasheet.md` collects every figure with its run, the long make targets' records and the plots. `doc/design-notes.md` explains how each figure is measured, the receiver model behind the model rows, and what each bench costs to run. What is not met is listed in `signoff/pending`.
 

@@ -39,38 +39,40 @@ Every figure below is taken at these corners. A row whose limit names corners is
 
 ## Key parameters
 
-Each row gives the least, the typical (tt) and the greatest figure over the corners that the row is judged at, with the worst mismatch sample where a row has samples. A row is met when the figure at every one of those corners is within its limit. Stretch rows are goals beyond the specification.
+Each row gives the least, the typical (tt) and the greatest figure over the corners that the row is judged at, with the worst mismatch sample where a row has samples. A row is met when the figure at every one of those corners is within its limit. Stretch rows are goals beyond the specification, and the rows after the specification's are the project's own.
 
 The source gives the kind of netlist that made each figure and names its run. An extracted figure comes from the core drawn and extracted, with the IF chain from its schematic. A schematic figure comes from the schematic alone, and a model figure from the Python model of the receiver. You can find each run's command, commit and date in the table of runs below the key parameters.
 
 | Row | Description | Min | Typ | Max | Unit | Limit | Met | Source |
 |---|---|---|---|---|---|---|---|---|
-| gain | Conversion gain at maximum gain, antenna pin to VGA differential output | 64.20 | 66.23 | 66.66 | dB | at least 60 dB | yes | extracted, run G |
-| s11 | S11, worst from 2.400 to 2.4835 GHz | -19.80 | -16.49 | -14.30 | dB | at most -10 dB | yes | extracted, run G |
-| nf | Noise figure estimate: LNTA .noise at RF, IF .noise with the switches held, Friis through 2/pi, image band counted | 9.161 | 9.161 | 10.87 | dB | at most 13 dB | yes | extracted, run G |
-| supply_current | Supply current, LO running | 2.395 | 2.395 | 2.395 | mA | at most 3 mA at tt | yes | extracted, run G |
-| decode | Bit errors of the whole chain on a -70 dBm OOK pattern 1011, threshold settled | 0 | 0 | 0 |  | 0 | yes | extracted, run G |
-| threshold_spread | Comparator threshold referred to the VGA output, 1 sigma of 30 mismatch samples, untrimmed (3 sigma at most 15 mV) | 2.667 | - | 2.667 | mV | at most 5 mV at ss_cold | yes | extracted, run G |
-| ber | Model bit error rate at -74 dBm, this corner's gain and noise figure, threshold offset 15 mV | 1.410e-06 | 1.410e-06 | 7.784e-05 |  | at most 0.001 | yes | model, run G |
-| decode_mismatch | Bit errors of the whole chain on a -70 dBm 1011 at 1.62 V, three fixed-seed mismatch samples | 0 | - | 0 |  | 0 at ss_cold | yes | extracted, run G |
-| decode_typical | Bit errors of the whole chain at typical | 0 | 0 | 0 |  | 0 at tt | yes | extracted, run G |
-| model_gain | Model conversion gain against the transistor front-end, magnitude of the difference | 0.01296 | 0.01296 | 0.3688 | dB | at most 1.5 dB | yes | model, run G |
-| lnta_stability | LNTA two-port stability factor mu (Edwards-Sinsky), least from 0.1 to 10 GHz | 1.062 | 1.092 | 1.161 |  | at least 1 | yes | extracted, run G |
-| tia_stability | TIA differential loop phase margin | 61.98 | 62.71 | 62.98 | deg | at least 45 deg | yes | extracted, run G |
-| tia_cm_stability | TIA common-mode loop phase margin | 59.33 | 61.31 | 63.30 | deg | at least 45 deg | yes | extracted, run G |
-| vga_stability | VGA differential loop phase margin, worst gain step | 74.41 | 79.02 | 83.38 | deg | at least 45 deg | yes | extracted, run G |
-| vga_cm_stability | VGA common-mode loop phase margin, worst gain step | 68.93 | 70.76 | 72.53 | deg | at least 45 deg | yes | extracted, run G |
-| servo_stability | LNTA bias servo loop phase margin | 110.0 | 111.8 | 113.1 | deg | at least 45 deg | yes | extracted, run G |
-| bias_startup | Bias start-up from a dead supply, time to settle within 5% after the supply reaches 90% | 5.558 | 6.433 | 7.553 | us | at most 10 us | yes | extracted, run G |
-| nf_stretch (stretch) | Noise figure estimate, stretch | 9.161 | 9.161 | 10.87 | dB | at most 10 dB | no | extracted, run G |
-| iip3 (stretch) | Model in-band IIP3, tones at fLO+5 and fLO+8 MHz, stretch | -33.42 | -31.28 | -28.77 | dBm | at least -30 dBm | no | model, run G |
+| gain | Conversion gain at maximum gain, antenna pin to VGA differential output | 64.22 | 66.22 | 66.62 | dB | at least 60 dB | yes | extracted, run I |
+| s11 | S11, worst from 2.400 to 2.4835 GHz | -19.85 | -16.37 | -14.16 | dB | at most -10 dB | yes | extracted, run I |
+| nf | Noise figure estimate: LNTA .noise at RF, IF .noise with the switches held, Friis through 2/pi, image band counted | 8.517 | 8.568 | 9.812 | dB | at most 13 dB | yes | extracted, run I |
+| supply_current | Supply current, LO running | 2.395 | 2.395 | 2.395 | mA | at most 3 mA at tt | yes | extracted, run I |
+| decode | Bit errors of the whole chain on a -70 dBm OOK pattern 1011, threshold settled | 0 | 0 | 0 |  | 0 | yes | extracted, run I |
+| threshold_spread | Comparator threshold referred to the VGA output, 1 sigma of 30 mismatch samples, untrimmed (3 sigma at most 15 mV) | 2.667 | - | 2.667 | mV | at most 5 mV at ss_cold | yes | extracted, run I |
+| ber | Model bit error rate at -74 dBm, this corner's gain and noise figure, threshold offset 15 mV | 2.635e-07 | 3.082e-07 | 4.119e-05 |  | at most 0.001 | yes | model, run I |
+| decode_mismatch | Bit errors of the whole chain on a -70 dBm 1011 at 1.62 V, three fixed-seed mismatch samples | 0 | - | 0 |  | 0 at ss_cold | yes | extracted, run I |
+| decode_typical | Bit errors of the whole chain at typical | 0 | 0 | 0 |  | 0 at tt | yes | extracted, run I |
+| model_gain | Model conversion gain against the transistor front-end, magnitude of the difference | 0.03925 | 0.04532 | 0.3829 | dB | at most 1.5 dB | yes | model, run I |
+| lnta_stability | LNTA two-port stability factor mu (Edwards-Sinsky), least from 0.1 to 10 GHz | 1.062 | 1.092 | 1.161 |  | at least 1 | yes | extracted, run I |
+| tia_stability | TIA differential loop phase margin | 71.08 | 72.10 | 72.70 | deg | at least 45 deg | yes | extracted, run I |
+| tia_cm_stability | TIA common-mode loop phase margin | 62.25 | 63.19 | 63.99 | deg | at least 45 deg | yes | extracted, run I |
+| vga_stability | VGA differential loop phase margin, worst gain step | 74.39 | 79.01 | 83.37 | deg | at least 45 deg | yes | extracted, run I |
+| vga_cm_stability | VGA common-mode loop phase margin, worst gain step | 68.93 | 70.76 | 72.53 | deg | at least 45 deg | yes | extracted, run I |
+| servo_stability | LNTA bias servo loop phase margin | 110.0 | 111.8 | 113.1 | deg | at least 45 deg | yes | extracted, run I |
+| bias_startup | Bias start-up from a dead supply, time to settle within 5% after the supply reaches 90% | 5.558 | 6.411 | 7.294 | us | at most 10 us | yes | extracted, run I |
+| nf_stretch (stretch) | Noise figure estimate, stretch | 8.517 | 8.568 | 9.812 | dB | at most 10 dB | yes | extracted, run I |
+| iip3 (stretch) | Model in-band IIP3, tones at fLO+5 and fLO+8 MHz, stretch | -33.32 | -31.29 | -28.79 | dBm | at least -30 dBm | no | model, run I |
+| tia_stability_lo_stopped | TIA differential loop phase margin with the LO stopped | 68.94 | 70.60 | 71.87 | deg | at least 45 deg | yes | extracted, run I |
+| tia_cm_stability_lo_stopped | TIA common-mode loop phase margin with the LO stopped | 61.74 | 62.72 | 63.55 | deg | at least 45 deg | yes | extracted, run I |
 
 The runs are recorded under runs/values, and a run later in this list replaces an earlier one's figures of the same row and corner. You add a run with `make record` and regenerate this file with `make datasheet`.
 
 | Run | Kind | Command | Commit | Date |
 |---|---|---|---|---|
-| S | schematic | `signoff sim signoff/rx.toml frontend s11 nf lnta_stability supply startup --schematic --samples 0` | ec235bb | 2026-12-24 |
-| G | extracted | `signoff run signoff/rx.toml` | ec235bb | 2026-12-24 |
+| I | extracted | `signoff run signoff/rx.toml` | fac1dad | 2026-12-24 |
+| S | schematic | `signoff sim signoff/rx.toml frontend s11 nf lnta_stability supply startup --schematic --samples 0` | fac1dad | 2026-12-24 |
 
 ## Plots
 
@@ -113,25 +115,29 @@ These lines are quoted from the records of the long runs, each under the comment
 Source: extracted, `make crossings` (runs/crossings.txt).
 
 > Block benches at the corner crossings, schematic blocks with the extracted core;
-> made by scripts/crossings.sh on commit 84189e9, 2026-12-23
+> made by scripts/crossings.sh on commit fac1dad, 2026-12-24
 
 ```
-row gain, met: 65.0779 dB (at least 60) at ff_hot_low_supply; 4 values from 65.078 to 66.211
-row s11, met: -13.0399 dB (at most -10) at ff_cold_high; 4 values from -22.936 to -13.04
-row nf, met: 9.85952 dB (at most 13) at ff_hot_low_supply; 4 values from 8.736 to 9.8595
-row lnta_stability, met: 1.05194 (at least 1) at ss_hot_low; 4 values from 1.0519 to 1.1593
-row tia_stability, met: 59.0964 deg (at least 45) at ss_hot_low; 4 values from 59.096 to 66.106
-row tia_cm_stability, met: 52.6478 deg (at least 45) at ss_cold_low; 4 values from 52.648 to 65.722
-row vga_stability, met: 73.0242 deg (at least 45) at ss_hot_low; 4 values from 73.024 to 84.996
-row vga_cm_stability, met: 65.671 deg (at least 45) at ss_hot_low; 4 values from 65.671 to 75.531
+row gain, met: 64.9395 dB (at least 60) at ff_hot_low_supply; 4 values from 64.939 to 65.99
+row s11, met: -13.0543 dB (at most -10) at ff_cold_high; 4 values from -24.604 to -13.054
+row nf, met: 8.96935 dB (at most 13) at ff_hot_low_supply; 4 values from 7.683 to 8.9694
+row lnta_stability, met: 1.05196 (at least 1) at ss_hot_low; 4 values from 1.052 to 1.1593
+row tia_stability, met: 68.5848 deg (at least 45) at ss_hot_low; 4 values from 68.585 to 75.358
+row tia_cm_stability, met: 56.4801 deg (at least 45) at ss_cold_low; 4 values from 56.48 to 67.012
+row vga_stability, met: 73.0083 deg (at least 45) at ss_hot_low; 4 values from 73.008 to 84.99
+row vga_cm_stability, met: 65.67 deg (at least 45) at ss_hot_low; 4 values from 65.67 to 75.531
 row servo_stability, met: 109.4267 deg (at least 45) at ff_hot_low_supply; 4 values from 109.43 to 111.81
-row bias_startup, met: 7.674781 us (at most 10) at ff_cold_high; 4 values from 5.5939 to 7.6748
-row nf_stretch, met: 9.85952 dB (at most 10) at ff_hot_low_supply; 4 values from 8.736 to 9.8595
-row gain, met: 63.7079 dB (at least 60) at fs_hot; 4 values from 63.708 to 65.904
-row tia_stability, met: 61.0951 deg (at least 45) at sf_hot; 4 values from 61.095 to 64.818
-row tia_cm_stability, met: 55.6878 deg (at least 45) at sf_cold; 4 values from 55.688 to 70.501
-row vga_stability, met: 78.1036 deg (at least 45) at sf_hot; 4 values from 78.104 to 80.876
-row vga_cm_stability, met: 69.9066 deg (at least 45) at sf_hot; 4 values from 69.907 to 76.333
+row bias_startup, met: 8.375917 us (at most 10) at ff_cold_high; 4 values from 5.0386 to 8.3759
+row nf_stretch, met: 8.96935 dB (at most 10) at ff_hot_low_supply; 4 values from 7.683 to 8.9694
+row tia_stability_lo_stopped, met: 66.3703 deg (at least 45) at ss_hot_low; 4 values from 66.37 to 74.312
+row tia_cm_stability_lo_stopped, met: 55.6062 deg (at least 45) at ss_cold_low; 4 values from 55.606 to 66.684
+row gain, met: 63.5685 dB (at least 60) at fs_hot; 4 values from 63.569 to 65.841
+row tia_stability, met: 70.6409 deg (at least 45) at sf_hot; 4 values from 70.641 to 74.345
+row tia_cm_stability, met: 59.4633 deg (at least 45) at sf_cold; 4 values from 59.463 to 68.534
+row vga_stability, met: 78.0926 deg (at least 45) at sf_hot; 4 values from 78.093 to 80.865
+row vga_cm_stability, met: 69.9059 deg (at least 45) at sf_hot; 4 values from 69.906 to 76.333
+row tia_stability_lo_stopped, met: 69.1357 deg (at least 45) at sf_hot; 4 values from 69.136 to 73.201
+row tia_cm_stability_lo_stopped, met: 58.6795 deg (at least 45) at sf_cold; 4 values from 58.679 to 68.495
 ```
 
 ### Mismatch samples
@@ -142,22 +148,22 @@ Source: extracted, `make mismatch` (runs/mismatch.txt).
 > mean and spread of the 30 samples, from each sample's logs, by scripts/sample_stats.py
 
 ```
-frontend gain_db: 30 samples, mean 66.4, sigma 0.416, mean - 3 sigma 65.154, mean + 3 sigma 67.647, least 65.742, most 67.424
-lnta_stability mu_min: 30 samples, mean 1.0911, sigma 0.00239, mean - 3 sigma 1.0839, mean + 3 sigma 1.0983, least 1.0859, most 1.0973
-lnta_stability core_ma: 30 samples, mean 1.4174, sigma 0.104, mean - 3 sigma 1.1066, mean + 3 sigma 1.7281, least 1.1788, most 1.6686
+frontend gain_db: 30 samples, mean 66.25, sigma 0.402, mean - 3 sigma 65.044, mean + 3 sigma 67.456, least 65.357, most 67.011
+lnta_stability mu_min: 30 samples, mean 1.091, sigma 0.00228, mean - 3 sigma 1.0841, mean + 3 sigma 1.0978, least 1.0866, most 1.0958
+lnta_stability core_ma: 30 samples, mean 1.4261, sigma 0.0997, mean - 3 sigma 1.127, mean + 3 sigma 1.7253, least 1.2052, most 1.5966
 ```
 
 ### Decode at the corners
 
 Source: extracted, `make corners` (runs/corners.txt).
 
-> make corners on commit ec235bb, 2026-12-24: decode of 1011 at -70 dBm at tt ss_cold ss_hot ff_hot, extracted core
+> make corners on commit fac1dad, 2026-12-24: decode of 1011 at -70 dBm at tt ss_cold ss_hot ff_hot, extracted core
 
 ```
-decode tt: sin_part=4.59e-08, cos_part=-1.8031e-08, bit_errors=0
-decode ss_cold: sin_part=2.2961e-08, cos_part=-2.1379e-08, bit_errors=0
-decode ss_hot: sin_part=2.4625e-08, cos_part=-2.5215e-08, bit_errors=0
-decode ff_hot: sin_part=5.2368e-08, cos_part=4.6053e-10, bit_errors=0
+decode tt: sin_part=4.5307e-08, cos_part=-1.917e-08, bit_errors=0
+decode ss_cold: sin_part=2.2309e-08, cos_part=-2.1755e-08, bit_errors=0
+decode ss_hot: sin_part=2.3944e-08, cos_part=-2.567e-08, bit_errors=0
+decode ff_hot: sin_part=5.2106e-08, cos_part=-1.2705e-09, bit_errors=0
 ff_hot: sent 1011 received 1011
 ff_hot: bits that change level in their middle half: none
 ss_cold: sent 1011 received 1011
@@ -172,11 +178,11 @@ tt: bits that change level in their middle half: none
 
 Source: extracted, `make mc VDD=1.62 SEED=7` (runs/mc.txt).
 
-> make mc VDD=1.62 SEED=7 SAMPLES=2 CORNER=tt on commit ec235bb, 2026-12-24: decode of 1011 at -70 dBm, the plain run and 2 mismatch samples, extracted core
+> make mc VDD=1.62 SEED=7 SAMPLES=2 CORNER=tt on commit fac1dad, 2026-12-24: decode of 1011 at -70 dBm, the plain run and 2 mismatch samples, extracted core
 
 ```
-decode tt vdd=1.62: sin_part=3.9472e-08, cos_part=-1.9122e-08, bit_errors=0
-decode tt vdd=1.62 mismatch: sin_part=3.8755e-08..4.2783e-08(sigma 2.85e-09), cos_part=-1.9765e-08..-1.8999e-08(sigma 5.42e-10), bit_errors=0
+decode tt vdd=1.62: sin_part=3.8875e-08, cos_part=-1.9968e-08, bit_errors=0
+decode tt vdd=1.62 mismatch: sin_part=3.8363e-08..4.1008e-08(sigma 1.87e-09), cos_part=-2.0892e-08..-1.9982e-08(sigma 6.44e-10), bit_errors=0
 tt_vdd_1.62: sent 1011 received 1011
 tt_vdd_1.62_sample_70001: sent 1011 received 1011
 tt_vdd_1.62_sample_70002: sent 1011 received 1011
@@ -186,8 +192,8 @@ tt_vdd_1.62_sample_70002: sent 1011 received 1011
 
 Source: extracted, `make decode8` (runs/decode8.txt).
 
-> make decode8 CORNER=tt on commit ec235bb, 2026-12-24 01:55 UTC: 10110100 with the threshold from rest
-> make decode8 CORNER=ss_cold on commit ec235bb, 2026-12-24 01:55 UTC: 10110100 with the threshold from rest
+> make decode8 CORNER=tt on commit fac1dad, 2026-12-24 22:52 UTC: 10110100 with the threshold from rest
+> make decode8 CORNER=ss_cold on commit fac1dad, 2026-12-24 22:52 UTC: 10110100 with the threshold from rest
 
 ```
 decode8 tt: bit_errors=0
@@ -204,7 +210,7 @@ ss_cold: bits that change level in their middle half: none
 
 Source: extracted, `make range` (runs/range.txt), 1011 with the threshold settled, as in the decode row.
 
-> make range on commit ec235bb, 2026-12-24 01:55 UTC: decode of 1011, extracted core, vs_peak is the source EMF peak; made by make range
+> make range on commit fac1dad, 2026-12-24 22:52 UTC: decode of 1011, extracted core, vs_peak is the source EMF peak; made by make range
 
 | Gain step | Corner | Input (dBm) | Bit errors |
 |---|---|---|---|
@@ -224,13 +230,13 @@ At the lowest gain step at tt, 1011 decodes from -50 to -20 dBm.
 
 Source: model, `make model` (runs/model.txt).
 
-> model report of run G (signoff run signoff/rx.toml on commit ec235bb, 2026-12-24, extracted core), by python3 -m fukuro.model_report build/signoff/rx runs/model_ber.csv; make model writes this file from a run of its own
+> model report of run I (signoff run signoff/rx.toml on commit fac1dad, 2026-12-24, extracted core), by python3 -m fukuro.model_report build/signoff/rx runs/model_ber.csv; make model writes this file from a run of its own
 
 ```
-sensitivity at tt: -76.06 dBm for a BER of 1e-3
-sensitivity at ss_cold: -75.77 dBm for a BER of 1e-3
-sensitivity at ss_hot: -74.98 dBm for a BER of 1e-3
-sensitivity at ff_hot: -74.97 dBm for a BER of 1e-3
+sensitivity at tt: -76.30 dBm for a BER of 1e-3
+sensitivity at ss_cold: -76.18 dBm for a BER of 1e-3
+sensitivity at ss_hot: -75.41 dBm for a BER of 1e-3
+sensitivity at ff_hot: -75.11 dBm for a BER of 1e-3
 sensitivity yield at -74 dBm: 4000 of 4000 (100.0%), four corners times 1000 comparator offsets of sigma 5 mV, seed 7
 ```
 
@@ -238,22 +244,22 @@ The model's bit error rate against input power (runs/model_ber.csv) is:
 
 | Power (dBm) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| -90 | 5.01e-01 | 5.00e-01 | 5.01e-01 | 4.98e-01 |
-| -88 | 4.88e-01 | 5.00e-01 | 4.95e-01 | 4.95e-01 |
-| -86 | 4.64e-01 | 5.00e-01 | 4.80e-01 | 4.85e-01 |
-| -84 | 4.01e-01 | 4.44e-01 | 4.43e-01 | 4.54e-01 |
-| -82 | 2.75e-01 | 3.19e-01 | 3.55e-01 | 3.71e-01 |
-| -80 | 1.22e-01 | 1.57e-01 | 2.06e-01 | 2.21e-01 |
-| -78 | 2.36e-02 | 3.55e-02 | 6.57e-02 | 7.22e-02 |
-| -76 | 8.68e-04 | 1.66e-03 | 6.73e-03 | 7.23e-03 |
-| -74 | 1.41e-06 | 3.59e-06 | 7.78e-05 | 7.21e-05 |
-| -72 | 8.10e-12 | 2.75e-11 | 1.60e-08 | 1.00e-08 |
-| -70 | 2.91e-21 | 1.23e-20 | 2.69e-15 | 7.35e-16 |
-| -68 | 1.02e-37 | 4.46e-37 | 2.81e-27 | 2.84e-26 |
-| -66 | 1.04e-65 | 3.25e-65 | 7.02e-48 | 1.08e-41 |
-| -64 | 4.21e-109 | 1.82e-112 | 1.34e-82 | 2.66e-66 |
-| -62 | 4.00e-176 | 1.51e-218 | 2.91e-140 | 1.59e-105 |
-| -60 | 2.22e-283 | 0.00e+00 | 3.23e-271 | 5.78e-168 |
+| -90 | 5.00e-01 | 5.00e-01 | 5.00e-01 | 4.99e-01 |
+| -88 | 4.92e-01 | 5.00e-01 | 4.97e-01 | 4.97e-01 |
+| -86 | 4.71e-01 | 5.00e-01 | 4.88e-01 | 4.89e-01 |
+| -84 | 4.09e-01 | 4.45e-01 | 4.57e-01 | 4.62e-01 |
+| -82 | 2.78e-01 | 3.26e-01 | 3.67e-01 | 3.80e-01 |
+| -80 | 1.18e-01 | 1.51e-01 | 2.03e-01 | 2.26e-01 |
+| -78 | 1.96e-02 | 2.72e-02 | 5.53e-02 | 7.14e-02 |
+| -76 | 4.80e-04 | 6.36e-04 | 3.54e-03 | 6.18e-03 |
+| -74 | 3.08e-07 | 2.63e-07 | 1.31e-05 | 4.12e-05 |
+| -72 | 2.75e-13 | 6.82e-14 | 2.40e-10 | 2.30e-09 |
+| -70 | 3.24e-24 | 5.61e-26 | 4.09e-19 | 2.81e-17 |
+| -68 | 2.79e-43 | 2.94e-47 | 1.15e-34 | 1.33e-29 |
+| -66 | 9.88e-76 | 1.04e-83 | 1.95e-61 | 4.69e-47 |
+| -64 | 2.34e-126 | 1.07e-173 | 1.41e-106 | 6.50e-75 |
+| -62 | 4.38e-204 | 9.05e-285 | 1.06e-218 | 2.58e-119 |
+| -60 | 0.00e+00 | 0.00e+00 | 0.00e+00 | 5.32e-190 |
 
 ## What is not met
 
@@ -261,7 +267,6 @@ These rows stand in the sign-off's pending list as it read when this file was ge
 
 | Item | Reason |
 |---|---|
-| iip3_stretch | stretch row iip3 missed at tt and ss_cold: -31.3 dBm at tt and -33.4 dBm at ss_cold against at least -30 (model, run G on ec235bb; -29.3 at ss_hot and -28.8 at ff_hot meet it); attempt 1: a TIA pole near 4 MHz (3.9 pF feedback capacitors) gave -30.17 dBm at ss_cold with 63.31 dB of gain and was not adopted (runs/iip3.txt) |
-| nf_stretch | stretch row nf_stretch missed at ss_hot: 10.87 dB at ss_hot against at most 10 (extracted, run G on ec235bb; 9.16, 9.55 and 9.23 dB at tt, ss_cold and ff_hot meet it); about half the IF noise there is the TIA op-amp's common-mode noise, which the held switch turns into a difference current; attempt 1 was the low-noise TIA op-amp, attempt 2 half the first-stage loads on the fast common-mode path (10.66 dB estimate, not adopted; doc/failures/nf-stretch-common-mode-noise.md) |
-| strong_burst | design target missed: 1011 at maximum gain decodes at -60 and -40 dBm at tt but reads 1111 at -20 dBm there, and at -30 and -20 dBm at ss_cold (make range, runs/range.txt on ec235bb; the lowest gain step decodes -50 to -20 dBm at tt); the VGA input coupling holds the charge that the overloaded op-amps pump into it; attempts: clamps across the TIA feedback and the VGA outputs (dropped, they bent the model two-tone slopes), a 200 pF VGA input coupling (decoded up to -20 dBm at tt, taken out because it held the LO-start offset under mismatch and failed two ss_cold mismatch decodes), a faster follower-gate coupling (no gain), clamps from the VGA outputs to the summing nodes (worse); doc/failures/strong-burst-recovery.md |
+| iip3_stretch | stretch row iip3 missed at tt and ss_cold: -31.3 dBm at tt and -33.3 dBm at ss_cold against at least -30 (model, run I on fac1dad; -29.2 at ss_hot and -28.8 at ff_hot meet it); attempt 1: a TIA pole near 4 MHz (3.9 pF feedback capacitors) gave -30.17 dBm at ss_cold with 63.31 dB of gain and was not adopted (runs/iip3.txt) |
+| strong_burst | design target missed: 1011 at maximum gain decodes at -60 and -40 dBm at tt but reads 1111 at -20 dBm there, and at -30 and -20 dBm at ss_cold (make range, runs/range.txt on fac1dad; the lowest gain step decodes -50 to -20 dBm at tt); the VGA input coupling holds the charge that the overloaded op-amps pump into it; attempts: clamps across the TIA feedback and the VGA outputs (dropped, they bent the model two-tone slopes), a 200 pF VGA input coupling (decoded up to -20 dBm at tt, taken out because it held the LO-start offset under mismatch and failed two ss_cold mismatch decodes), a faster follower-gate coupling (no gain), clamps from the VGA outputs to the summing nodes (worse); doc/failures/strong-burst-recovery.md |
 | integrated_lo | not built yet: the integrated LC oscillator with one-time trim that replaces the bench LO; every bench drives lo_p and lo_n from a source through 50 ohm |

@@ -80,12 +80,12 @@ The slower edge and the new step move the sign-off's figures a little from run F
 | Row | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | gain (dB), run F | 66.31 | 64.29 | 64.80 | 66.71 |
-| gain (dB), now | 66.23 | 64.20 | 64.77 | 66.66 |
+| gain (dB), 26ba09a | 66.23 | 64.20 | 64.77 | 66.66 |
 | s11 (dB), run F | -15.67 | -13.88 | -13.99 | -18.55 |
-| s11 (dB), now | -16.49 | -14.30 | -14.39 | -19.80 |
+| s11 (dB), 26ba09a | -16.49 | -14.30 | -14.39 | -19.80 |
 | nf (dB), run F | 9.35 | 9.77 | 11.08 | 9.39 |
-| nf (dB), now | 9.16 | 9.55 | 10.87 | 9.23 |
+| nf (dB), 26ba09a | 9.16 | 9.55 | 10.87 | 9.23 |
 | iip3 (dBm), run F | -30.86 | -33.30 | -29.13 | -28.96 |
-| iip3 (dBm), now | -31.28 | -33.42 | -29.33 | -28.77 |
+| iip3 (dBm), 26ba09a | -31.28 | -33.42 | -29.33 | -28.77 |
 
 Seen in `signoff sim signoff/rx.toml BENCH --corner tt --samples 0 -j 1` on commit f09dea1 and in copies of it (run folders build/new_BENCH and build/ref_BENCH of the scratch copies), and in the CI sequence on commit 26ba09a, on 2026-12-23 and 24, with the machine shared with other work.

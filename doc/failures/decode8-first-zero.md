@@ -55,8 +55,10 @@ A linear filter cannot both reach the burst's level in one bit and hold still ov
 | `make decode8 CORNER=ss_hot` | ss_hot | 934128b (1.2 us) | 10110100, 0 errors | 0.53, 0.36, 0.39 | 13.2 min |
 | `make decode8` | tt | ec235bb (1.2 us, 60 ps LO edges, 20 ps step cap) | 10110100, 0 errors | 0.35, 0.25, 0.28 | 15.1 min of wall time, machine shared |
 | `make decode8 CORNER=ss_cold` | ss_cold | ec235bb (the same) | 10110100, 0 errors | 0.48, 0.33, 0.37 | 15.1 min of wall time, machine shared |
+| `make decode8` | tt | fac1dad (the same, with the TIA's input common-mode load) | 10110100, 0 errors | 0.36, 0.25, 0.29 | 9.8 min of wall time, machine shared |
+| `make decode8 CORNER=ss_cold` | ss_cold | fac1dad (the same) | 10110100, 0 errors | 0.48, 0.33, 0.37 | 10.2 min of wall time, machine shared |
 
-The runs on ec235bb are recorded in runs/decode8.txt, and the earlier ones are kept in this table alone. The edges were read from build/decode8/CORNER/spec/decode8/CORNER/decode.dat. With the 1.2 us filter, `data` rose 0.06 to 0.21 us after each burst of ones started at tt and 0.11 to 0.27 us at ss_cold, and stayed low before the burst. The first fall leaves 0.065 us to the start of bit 2's middle half at ss_cold and only 0.025 us at ss_hot, where the ss_hot record's commit reads dirty because runs/decode8.txt itself held uncommitted blocks when it started.
+The runs on fac1dad are recorded in runs/decode8.txt, and the earlier ones are kept in this table alone. The edges were read from build/decode8/CORNER/spec/decode8/CORNER/decode.dat. With the 1.2 us filter, `data` rose 0.06 to 0.21 us after each burst of ones started at tt and 0.11 to 0.27 us at ss_cold, and stayed low before the burst. The first fall leaves 0.065 us to the start of bit 2's middle half at ss_cold and only 0.025 us at ss_hot, where the ss_hot record's commit reads dirty because runs/decode8.txt itself held uncommitted blocks when it started.
 
 The locked rows, each run with `signoff sim signoff/rx.toml BENCH --corner CORNER` on the extracted core:
 

@@ -27,6 +27,10 @@ The first-stage loads are split into a fast quarter on the common-mode control a
 | an eighth | 1.47e-11 | worse |
 | a half | 8.87e-12 | 10.66 dB |
 
-A half reaches 10.66 dB, still above 10 dB, and raises the common-mode loop gain at its crossover, whose margin is 52.6 degrees at the worst crossing today. It was not adopted. The row stays in `signoff/pending` with its figure.
+A half reaches 10.66 dB, still above 10 dB, and raises the common-mode loop gain at its crossover, whose margin is 52.6 degrees at the worst crossing today. It was not adopted.
 
 Seen in copies of the `nf` run deck in a scratch folder, with the admittance fixed, so the estimate moves only with the IF noise.
+
+## Fix
+
+The TIA inputs now carry 0.87 kohm and 10 pF to ground each, added for the common-mode loop with the LO stopped (`doc/failures/tia-common-mode-loop.md`). Against that load the coupling capacitor on the held switch's side is a small difference, so the two inputs convert little of the common-mode noise. The estimate is 8.57, 8.52, 9.81 and 8.74 dB at tt, ss_cold, ss_hot and ff_hot (run I on fac1dad, extracted core), and the stretch row is met at every corner, with 0.19 dB to spare at ss_hot.
