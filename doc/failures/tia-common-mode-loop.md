@@ -25,4 +25,4 @@ Four other loads were tried in scratch copies, judged first by `tia_loop` at ss,
 | ss 1.62 V, -40 C / 85 C, res and cap low | 56.5 / 59.3 | 55.6 / 58.7 (was 40.9 / 48.6) | 67.9 / 66.4 | 5.6 / 5.7 |
 | ff 1.62 V, 85 C, res and cap low | 64.1 | 63.8 (was 59.8) | 69.1 | 5.0 |
 
-The figures in the table are from `signoff sim signoff/rx.toml tia_loop startup` at each corner on commit 2363a6d, with the core extracted and the IF chain from its schematic, run in a scratch copy of the project with the extra corners added to its limits file; the figures in brackets are the same runs on the circuit before the input load (commit 31636ed). The figures of the first four paragraphs are schematic, from the same benches on earlier commits and from a copy of `tia_loop` outside the project that wrote the loop gain against frequency.
+The figures in the table are recorded in `runs/tia_loop_lo_stopped.txt`, from `signoff sim signoff/rx.toml tia_loop startup` at each corner on the circuit of commit 2363a6d, with the core extracted and the IF chain from its schematic, run in a scratch copy of the project with the extra corners added to its limits file; the figures in brackets are the same runs on the circuit before the input load (commit 31636ed). The figures of the first four paragraphs are schematic, from the same benches on earlier commits and from a copy of `tia_loop` outside the project that wrote the loop gain against frequency.
