@@ -10,11 +10,9 @@ xfiltern outn inp sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 * RF shunt across the inputs, 10 pF
 xshunt inp inn sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * input common-mode load, 0.87 kohm and 10 pF a side
-* With the LO stopped neither switch loads the inputs, and the output common mode comes back
-* through R_F to the input pair, whose tail returns it with the wrong sign. These branches hold
-* the input common mode down near the 12 MHz crossover in either LO state. They also make the
-* two inputs' common-mode loads nearly equal whichever switch conducts, so less of the op-amp's
-* common-mode noise becomes a difference. The resistors keep them off the RF current.
+* With the LO stopped no switch loads the inputs, and the input pair's tail returns the output
+* common mode through R_F with the wrong sign near the 12 MHz crossover. The resistors keep these
+* branches off the RF current.
 xcmloadp inp cmloadp vss sky130_fd_pr__res_high_po w=1 l=1.5
 xcmloadn inn cmloadn vss sky130_fd_pr__res_high_po w=1 l=1.5
 xcmcapp cmloadp vss sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7

@@ -90,7 +90,7 @@ def plot_s11(options):
 def plot_nf(options):
     # Take the noise figures from the committed records, which name their runs
     values = ROOT / "runs" / "values"
-    limits, corners, specs = read_limits(ROOT / "signoff" / "rx.limits.toml")
+    limits, corners, specs = read_limits(ROOT / "signoff" / "rx.limits.toml", ROOT / "signoff" / "rx.toml")
     runs = read_index(values / "runs.csv")
     figures = collect(runs, values, corners, specs)
     figure, axes = new_axes()

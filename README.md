@@ -45,11 +45,11 @@ The figures come from these runs of 2026-12-24, both on commit fac1dad and recor
 - Run I, extracted: `signoff run signoff/rx.toml`, which ended with SIGNOFF PASS (every row met, both planted faults caught). The core's own sign-off, `signoff run signoff/core.toml`, passed on the same commit.
 - Run S, schematic: `signoff sim signoff/rx.toml frontend s11 nf lnta_stability supply startup --schematic --samples 0`. The threshold, servo and VGA loop benches hold no drawn part, and the TIA loop holds it only with the LO stopped, so one figure stands for both. The decode and the model were run with the core extracted only.
 
-The drawn core costs 0.8 to 1.5 dB of gain and 0.6 to 0.9 dB of noise figure, mostly through the wiring capacitance on the LNTA output. The input match was set with that wiring and the MIM bottom plates in place, so the schematic alone reads S11 of -10.2 dB at ff_hot, where the drawn core reads -19.8 dB. The noise figure meets its limit and the 10 dB stretch row at every corner, with 9.81 dB at ss_hot.
+The drawn core costs 0.8 to 1.5 dB of gain and 0.6 to 0.9 dB of noise figure (run S against run I), mostly through the wiring capacitance on the LNTA output. The input match was set with that wiring and the MIM bottom plates in place, so the schematic alone reads S11 of -10.2 dB at ff_hot, where the drawn core reads -19.8 dB. The noise figure estimate meets its limit and the 10 dB stretch row at every corner, with 9.81 dB at ss_hot (run I, extracted). About 1 dB of that came from the TIA's input common-mode load, which evens the common-mode loads that the estimate's held switch leaves unequal, so the running receiver gains less than the estimate shows (`doc/failures/nf-stretch-common-mode-noise.md`).
 
 The threshold spread and the trip amplitudes are measured on the envelope detector and comparator fed from ideal 10 uA bias currents and an ideal V_CM, so they leave out the bias block's current at the corner and its mismatch.
 
-A burst from rest, 10110100 with the threshold starting at its no-signal level, decodes at tt and ss_cold (`make decode8`, `runs/decode8.txt`). The threshold filter that makes this possible, about 1.2 us, follows the pattern, so the model's sensitivity for a BER of 1e-3 is 1.5 to 2.3 dB lower than with a slow filter, from -76.3 dBm at tt to -75.1 dBm at ff_hot. The BER at -74 dBm is 4.1e-5 at worst, against the limit of 1e-3. At maximum gain, 1011 decodes from -70 to -40 dBm at tt but is lost at -20 dBm, and at -30 dBm at ss_cold, because the VGA's input coupling recovers slowly from overload. At the lowest gain step it decodes from -50 to -20 dBm (`make range`, `runs/range.txt`). Both limitations are described in `signoff/pending`.
+A burst from rest, 10110100 with the threshold starting at its no-signal level, decodes at tt and ss_cold (`make decode8`, `runs/decode8.txt`). The threshold filter that makes this possible, about 1.2 us, follows the pattern, so the model's sensitivity for a BER of 1e-3 is 1.5 to 2.3 dB lower than with a slow filter (model, run G against run F, both before the TIA's input common-mode load), from -76.3 dBm at tt to -75.1 dBm at ff_hot (model, run I). The BER at -74 dBm is 4.1e-5 at worst, against the limit of 1e-3. At maximum gain, 1011 decodes (extracted core) from -70 to -40 dBm at tt but is lost at -20 dBm, and at -30 dBm at ss_cold, because the VGA's input coupling recovers slowly from overload. At the lowest gain step it decodes from -50 to -20 dBm (`make range`, `runs/range.txt`). Both limitations are described in `signoff/pending`.
 
 `doc/datasheet.md` collects every figure with its run, the long make targets' records and the plots. `doc/design-notes.md` explains how each figure is measured, the receiver model behind the model rows, and what each bench costs to run. What is not met is listed in `signoff/pending`.
 

@@ -34,3 +34,5 @@ Seen in copies of the `nf` run deck in a scratch folder, with the admittance fix
 ## Fix
 
 The TIA inputs now carry 0.87 kohm and 10 pF to ground each, added for the common-mode loop with the LO stopped (`doc/failures/tia-common-mode-loop.md`). Against that load the coupling capacitor on the held switch's side is a small difference, so the two inputs convert little of the common-mode noise. The estimate is 8.57, 8.52, 9.81 and 8.74 dB at tt, ss_cold, ss_hot and ff_hot (run I on fac1dad, extracted core), and the stretch row is met at every corner, with 0.19 dB to spare at ss_hot.
+
+The estimate holds one switch on, as the specification prescribes, and that is where the inputs were most unequal. With the LO running, each input sees the coupling capacitor half the time, so the running mixer converted less of this noise to begin with. Part of the 1.06 dB gained at ss_hot is therefore a gain of the estimate more than of the receiver in use. No noisy transient with the LO running was made to tell how much.

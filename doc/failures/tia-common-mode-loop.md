@@ -14,6 +14,8 @@ With the LO stopped, both phases high, neither switch conducts, and the TIA inpu
 
 Four other loads were tried in scratch copies, judged first by `tia_loop` at ss, 1.62 V, -40 C with passives low, LO stopped. Capacitance straight on the inputs, 20 pF a side in place of the 10 pF shunt, read 59.2 degrees (the RF benches were not run). 5 pF a side with 7.5 pF across read 57.4 degrees, but it took the RF current's common mode to ground as well, so the gain rose 1.6 dB at tt, S11 lost 2.6 dB there, and S11 read -11.5 dB at ff, 1.98 V, -40 C with passives high. Behind a resistor the branch leaves the RF current alone. 1.35 kohm and 5 pF read 54.2 degrees, with gain and S11 within 0.1 dB of their old figures, and 2.3 kohm and 5 pF read 52.0. The noise figure estimate at ss_hot fell from 10.87 to 10.05 dB with 5 pF and to 9.81 dB with 10 pF, because the branches make the two inputs' common-mode loads nearly equal whichever switch conducts, and less of the op-amp's common-mode noise becomes a difference. With 10 pF the resistor is 0.87 kohm, for 55.6 degrees.
 
+The loop gain against frequency at ss and sf, 1.62 V, -40 C with passives low, written from a copy of `tia_loop` in a scratch folder, crosses unity once in either state, at 15.9 and 11.2 MHz. Before the load, the stopped loop's gain margin was 4.4 and 3.8 dB there, and a resonance near 400 MHz rose to within 1 dB of unity at ss. With the load the gain margin is 8.2 and 8.7 dB stopped and 8.8 and 9.5 dB running, and the resonance stays 9 dB or more below unity.
+
 | Corner | cm_pm_deg, LO running | cm_pm_stopped_deg, LO stopped | pm_stopped_deg | startup settle_us |
 |---|---|---|---|---|
 | tt, ss_cold, ss_hot, ff_hot | 63.2, 62.3, 64.0, 63.9 | 62.7, 61.7, 63.5, 63.5 (was 56.5, 53.2, 56.9, 58.7) | 70.6, 71.9, 70.8, 68.9 | 6.4, 7.3, 7.2, 5.6 |
