@@ -56,4 +56,4 @@ The model assumes a linear envelope detector and a memoryless cubic in each bloc
 
 ## Run time
 
-`.ci/run` prints the wall and CPU time of each sign-off run, the CPU time of each bench sampled from /proc, and the core count, and `runs/ci_time.txt` keeps them for each landing. A clean-clone `.ci/run` of 3a333ea with an empty HOME, alone on 8 cores, took 16.2 minutes of wall time and 89.4 CPU minutes in all, against a budget of 185, so a 2-core machine needs about 48 minutes. Of the receiver's 85.2 CPU minutes, the seven decode runs (four corners and three mismatch samples at ss_cold) took 45.5, about 6.5 each, the model bench and its planted fault 17, and `frontend`, `nf`, `s11` and `threshold` 4 to 7 each. The core's sign-off took 3.8. A whole-chain decode takes about 6 minutes of CPU at one corner and `make decode8` about 9, so `make corners`, `make mc` and `make range` are best left running.
+`.ci/run` prints the wall and CPU time of each sign-off run, the CPU time of each bench sampled from /proc, and the core count, and `runs/ci_time.txt` keeps them for each landing. A clean-clone `.ci/run` of 9a2f6a0 with an empty HOME, alone on 8 cores, took 15.0 minutes of wall time and 81.6 CPU minutes in all, against a budget of 185, so a 2-core machine needs about 45 minutes. Of the receiver's 76.7 CPU minutes, the seven decode runs (four corners and three mismatch samples at ss_cold) took 41.7, about 6 each, the model bench and its planted fault 15, and `frontend`, `nf`, `s11` and `threshold` 4 to 6 each. The core's sign-off took 4.4. A whole-chain decode takes about 6 minutes of CPU at one corner and `make decode8` about 9, so `make corners`, `make mc` and `make range` are best left running.
